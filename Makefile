@@ -1,0 +1,50 @@
+# Four-hit ring-oscillator TDC
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CORNER ?= tt
+
+GENERATED := spice/tdc_core.spice spice/tdc_ring.spice spice/tdc_bank.spice spice/tdc_lapcnt.spice \
+             benches/convert.sp benches/ripple.sp
+
+include mk/logic.mk
+
+.PHONY: all spice check-generated test test-python signoff convert sim clean
+
+all: spice cosim
+
+# Regenerate the arrays and the co-simulated benches
+spice:
+	$(PYTHON) scripts/gen_ring.py
+	$(PYTHON) scripts/gen_bank.py
+	$(PYTHON) scripts/gen_lapcnt.py
+	$(PYTHON) scripts/gen_core.py
+	$(PYTHON) scripts/gen_benches.py
+
+# Fail when a committed generated file differs from its generator's output
+check-generated: spice
+	git diff --exit-code -- $(GENERATED)
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration in signoff/, whole
+signoff: all
+	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	    echo "signoff run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: check-generated test-python test-logic signoff
+
+# One conversion of the four stops at a corner, with its intervals
+convert: all
+	$(SIGNOFF) sim signoff/tdc.toml convert --corner $(CORNER)
+
+sim: all
+	$(SIGNOFF) sim signoff/tdc.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

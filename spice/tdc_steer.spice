@@ -1,0 +1,110 @@
+* Hit steering
+.subckt tdc_steer go stop lapa lapb clear cal run s0 s1 s2 s3 vdd vss
+xclearn clearn clear vdd vss steer_inv
+
+* start latch, cleared by clear, the fourth strobe or the calibration strobe
+xstart vdd go rstart runq runqn vdd vss steer_dff
+xcals calsn cal sl0 vdd vss steer_nand2
+xrstart rstart clearn sl3n calsn vdd vss steer_nand3
+xrun run runqn vdd vss steer_invx4
+
+* accept while running and out of hold-off
+xreadyn readyn runq hfn vdd vss steer_nand2
+xready ready readyn vdd vss steer_inv
+
+* strobe latches decide alone; the token is the first latch still clear
+xd0 d0 sl0n readyn vdd vss steer_nand2
+xa1 a1 sl0 ready vdd vss steer_nand2
+xd1 d1 sl1n a1 vdd vss steer_nand2
+xa2 a2 sl1 ready vdd vss steer_nand2
+xd2 d2 sl2n a2 vdd vss steer_nand2
+xa3 a3 sl2 ready vdd vss steer_nand2
+xd3 d3 sl3n a3 vdd vss steer_nand2
+xsl0 d0 stop clear sl0 sl0n vdd vss steer_dff
+xsl1 d1 stop clear sl1 sl1n vdd vss steer_dff
+xsl2 d2 stop clear sl2 sl2n vdd vss steer_dff
+xsl3 d3 stop clear sl3 sl3n vdd vss steer_dff
+xs0 s0 sl0n vdd vss steer_invx4
+xs1 s1 sl1n vdd vss steer_invx4
+xs2 s2 sl2n vdd vss steer_invx4
+xs3 s3 sl3n vdd vss steer_invx4
+
+* hold-off flag, set by an accepted stop
+xholdb holdb runq sl3n vdd vss steer_nand2
+xdhf dhf hfn holdb vdd vss steer_nand2
+xhf dhf stop rhf hf hfn vdd vss steer_dff
+xrhf rhf clearn x4n y4n vdd vss steer_nand3
+xrc rc hf vdd vss steer_invx4
+
+* four half-lap ticks, counted from whichever lap clock comes first
+xx1 vdd lapa rc x1 x1n vdd vss steer_dff
+xx2 x1 lapb rc x2 x2n vdd vss steer_dff
+xx3 x2 lapa rc x3 x3n vdd vss steer_dff
+xx4 x3 lapb rc x4 x4n vdd vss steer_dff
+xy1 vdd lapb rc y1 y1n vdd vss steer_dff
+xy2 y1 lapa rc y2 y2n vdd vss steer_dff
+xy3 y2 lapb rc y3 y3n vdd vss steer_dff
+xy4 y3 lapa rc y4 y4n vdd vss steer_dff
+.ends tdc_steer
+
+* Static C2MOS flip-flop, rising edge, asynchronous reset r
+.subckt steer_dff d clk r q qn vdd vss
+xckn ckn clk vdd vss steer_inv
+xck ck ckn vdd vss steer_inv
+
+* master, transparent while clk is low
+xmp1 mp1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series pair
+xmp2 mb ck mp1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series pair
+xmn2 mb ckn mn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmn1 mn1 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xm m mb r vdd vss steer_nor2
+xfp1 fp1 m vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
+xfp2 mb ckn fp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
+xfn2 mb ck fn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
+xfn1 fn1 m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
+
+* slave, transparent while clk is high
+xsp1 sp1 m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series pair
+xsp2 sb ckn sp1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series pair
+xsn2 sb ck sn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xsn1 sn1 m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xq q sb r vdd vss steer_nor2
+xgp1 gp1 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
+xgp2 sb ck gp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
+xgn2 sb ckn gn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
+xgn1 gn1 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
+xqn qn q vdd vss steer_inv
+.ends steer_dff
+
+.subckt steer_inv y a vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for equal edges
+.ends steer_inv
+
+.subckt steer_invx4 y a vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives a bank strobe tree or the ring enable
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 2x for equal edges
+.ends steer_invx4
+
+.subckt steer_nand2 y a b vdd vss
+xna y a m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series pair
+xnb m b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series pair
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pull-up
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pull-up
+.ends steer_nand2
+
+.subckt steer_nand3 y a b c vdd vss
+xna y a m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3x for the series triple
+xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3x for the series triple
+xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3x for the series triple
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pull-up
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pull-up
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter pull-up
+.ends steer_nand3
+
+.subckt steer_nor2 y a b vdd vss
+xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x for the series pair
+xpb y b m vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x for the series pair
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+.ends steer_nor2
