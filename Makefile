@@ -3,9 +3,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
+# Each whole-macro run holds about 5 GB, so at most four run at once on a 24 GB machine.
+SIGNOFF_JOBS ?= 4
 
 GENERATED := spice/tdc_core.spice spice/tdc_ring.spice spice/tdc_bank.spice spice/tdc_lapcnt.spice \
-             benches/convert.sp benches/ripple.sp
+             benches/convert.sp benches/ripple.sp benches/bank_load.spice benches/core_banks0.spice
 
 include mk/logic.mk
 
@@ -32,7 +34,7 @@ test-python:
 signoff: all
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    echo "signoff run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
+	    $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 	@echo "signoff/pending:"
 	@cat signoff/pending

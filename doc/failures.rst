@@ -29,3 +29,13 @@ trial. The ring only needs the banks as a load while they are not strobed, so th
 every line with ``tdc_bank_load``, which holds each unit's input pair and tail as the bank has them
 with the strobe low. The merge bench keeps bank 0 on transistors and loads the ring with three bank
 loads (``benches/core_banks0.spice``), for the same reason.
+
+Whole-macro runs are long
+-------------------------
+
+The convert run at tt took about 45 CPU minutes in 5.1 GB, most of it with the ring running: the
+transient steps stay at a few picoseconds while any of the 31 stages switches, and the ring runs for
+one reference period at wake and for the burst. The ripple bench runs two bursts and about twice as
+long, so it is written (``benches/ripple.sp``) and not yet listed in ``signoff/tdc.toml``; its row stands
+in ``signoff/pending``. CI runs ``signoff`` with at most four simulations at once, so that four convert
+runs fit in 24 GB.

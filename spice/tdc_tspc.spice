@@ -1,9 +1,5 @@
 * TSPC divide-by-two stage
 
-* The latch node is the qb output itself, so that the next stage is clocked two
-* gates after this one. qb is driven while clk is high and held by its keeper
-* while clk is low, so it should carry only gates (the next clock and a buffer).
-
 .subckt tdc_tspc clk clr q qb vdd vss
 
 * input stage, n1 follows the inverse of qb while clk is low
@@ -20,6 +16,9 @@ xev2n a3 clk vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5
 xclrn n2 clr a3 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ clear with clk high, n2 low keeps qb high
 
 * output latch
+* The latch node is the qb output itself, so that the next stage is clocked two
+* gates after this one. qb is held only by its keeper while clk is low, so give
+* it gate loads only (the next clock and a buffer).
 xlat1p qb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ carry path, drives the next stage clock
 xlat1n qb clk a4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, off the carry path
 xlat2n a4 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, off the carry path

@@ -7,8 +7,8 @@ xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd
 xinp  dp inp tail vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light t/c line load
 xinn  dn inn tail vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light t/c line load
 
-* weak pull-downs on the pair's sources, so that the latch still regenerates when
-* the input that was winning turns off during the evaluation
+* Weak always-on paths to the tail let the latch regenerate even when the input
+* that was winning turns off during the evaluation (t and c keep moving).
 xbleedp dp vdd tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, long channel
 xbleedn dn vdd tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, long channel
 

@@ -39,16 +39,20 @@ the generators in scripts/, and `make check-generated` fails when a committed co
 Every figure below is from the schematic, made by `signoff sim signoff/tdc.toml BENCH --corner CORNER`
 on this repository as committed, unless the row says otherwise.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Run |
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| LSB (ps) | at most 200, 80 at tt (stretch) | 74.3 | 110.9 | 113.3 | 56.4 | lsb bench; tt by signoff sim, the other corners by plain ngspice runs of the same deck with stand-in bank loads |
-| start-up with one edge | 1 | 1 | 1 | 1 | 1 | lsb bench, as above |
-| ring supply current (uA) | | 554 | | | | lsb bench at tt, over four laps |
+| LSB, mean stage delay (ps) | at most 200; 80 at tt (stretch) | 74.3 | 111.0 | 113.5 | 55.0 | lsb |
+| ring starts with one edge | 1 | 1 | 1 | 1 | 1 | lsb |
+| ring, lines and counters, supply current (uA) | | 554 | 341 | 319 | 817 | lsb |
+| close stop merged, first capture intact | 1 | 1 | 1 | 1 | 1 | merge |
+| rearm after an accepted stop (ns), worst of two placements | at most 24.8 | 9.9 | 14.6 | 15.0 | 7.4 | merge |
+| reference count DC at wake (codes) | | 1343 | | | | convert |
 
-The conversion of four stops by the whole macro (function, interval error, power, ripple) has not
-run: ngspice 45 cannot parse the whole macro with the kit's device models (doc/failures.rst). Those
-rows, and every row and part not built yet, are listed with their reasons in signoff/pending, which
-CI prints.
+The lsb bench loads the ring with the input stage of every unit of four banks (benches/bank_load.spice)
+and the real lap counter, and the merge bench keeps bank 0 on transistors with the other three as loads
+(doc/failures.rst). The conversion of four stops by the whole macro runs in the convert bench; rows
+that are not met yet, and every row and part not built yet, are listed with their reasons in
+signoff/pending, which CI prints.
 
 ## Using it
 
@@ -66,11 +70,15 @@ Run one bench at one corner while you design, for example the merge and rearm be
 
     make sim BENCH=merge CORNER=tt
 
-The main job, a conversion of the four stops at tt that prints the intervals, is `make convert`. It
-fails today in ngspice before the transient starts, for the reason above.
+The main job, a conversion of the four stops by the whole macro at tt, prints the four results, their
+errors and the supply power (it takes about 45 CPU minutes and 5 GB):
+
+    make convert
 
 ## Run table
 
 | Run | CPU time | Peak memory |
 |---|---|---|
-| lsb at tt (signoff sim) | about 1 minute | 1.5 GB |
+| lsb, one corner (signoff sim) | about 1 minute | 1.5 GB |
+| merge, one corner (signoff sim) | about 4 minutes | 2.7 GB |
+| convert at tt (signoff sim) | about 45 minutes | 5.1 GB |
