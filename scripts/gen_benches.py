@@ -2,6 +2,8 @@
 """Writes the co-simulated benches of the whole converter: benches/convert.sp and benches/ripple.sp."""
 import pathlib
 
+from spice_text import wrap
+
 root = pathlib.Path(__file__).resolve().parent.parent
 
 BANKS = 4
@@ -16,16 +18,6 @@ END_NS = {1: 5000, 2: 10000}
 REAL_BANKS = ((0,),)
 
 
-def wrap(words, indent="+ ", width=100):
-    lines, line = [], ""
-    for word in words:
-        if line and len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = indent + word
-        else:
-            line = f"{line} {word}" if line else word
-    lines.append(line)
-    return "\n".join(lines)
 
 
 def data_nets():

@@ -2,6 +2,8 @@
 """Writes spice/tdc_core.spice, the analog top of the converter."""
 import pathlib
 
+from spice_text import wrap
+
 TAPS = 31
 LAP_BITS = 11
 BANKS = 4
@@ -15,16 +17,6 @@ def names(prefix, count):
     return [f"{prefix}{index}" for index in range(count)]
 
 
-def wrap(words, indent="+ ", width=100):
-    lines, line = [], ""
-    for word in words:
-        if line and len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = indent + word
-        else:
-            line = f"{line} {word}" if line else word
-    lines.append(line)
-    return "\n".join(lines)
 
 
 def main():
