@@ -11,7 +11,7 @@ GENERATED := spice/tdc_core.spice spice/tdc_ring.spice spice/tdc_bank.spice spic
 
 include mk/logic.mk
 
-.PHONY: all spice check-generated test test-python signoff convert sim clean
+.PHONY: all spice check-generated test test-python signoff convert ripple sim clean
 
 all: spice cosim
 
@@ -41,9 +41,12 @@ signoff: all
 
 test: check-generated test-python test-logic signoff
 
-# One conversion of the four stops at a corner, with its intervals
+# Whole-macro runs, too long for CI: one conversion of the four stops, or the two ripple bursts
 convert: all
-	$(SIGNOFF) sim signoff/tdc.toml convert --corner $(CORNER)
+	$(SIGNOFF) sim benches/long.toml convert --corner $(CORNER) --out build/long/convert_$(CORNER)
+
+ripple: all
+	$(SIGNOFF) sim benches/long.toml ripple --corner $(CORNER) --out build/long/ripple_$(CORNER)
 
 sim: all
 	$(SIGNOFF) sim signoff/tdc.toml $(BENCH) --corner $(CORNER)

@@ -33,9 +33,10 @@ loads (``benches/core_banks0.spice``), for the same reason.
 Whole-macro runs are long
 -------------------------
 
-The convert run at tt took about 45 CPU minutes in 5.1 GB, most of it with the ring running: the
-transient steps stay at a few picoseconds while any of the 31 stages switches, and the ring runs for
-one reference period at wake and for the burst. The ripple bench runs two bursts and about twice as
-long, so it is written (``benches/ripple.sp``) and not yet listed in ``signoff/tdc.toml``; its row stands
-in ``signoff/pending``. CI runs ``signoff`` with at most four simulations at once, so that four convert
-runs fit in 24 GB.
+The convert run holds 5.1 GB and reached the end of the wake calibration (DC printed, about 1.3 us of
+simulated time) after about 30 CPU minutes at tt, most of it with the ring running: the transient steps
+stay at a few picoseconds while any of the 31 stages switches. The plan budgets 15 CPU minutes at
+ff_cold, so the whole-macro benches (convert, ripple) are kept out of CI in ``benches/long.toml`` and
+run with ``make convert`` and ``make ripple``; their rows stand in ``signoff/pending``. Shortening the
+run (a looser truncation-error tolerance checked against a tight reference run, or a shorter wake
+calibration path in the bench) is the next step.

@@ -46,12 +46,13 @@ on this repository as committed, unless the row says otherwise.
 | ring, lines and counters, supply current (uA) | | 554 | 341 | 319 | 817 | lsb |
 | close stop merged, first capture intact | 1 | 1 | 1 | 1 | 1 | merge |
 | rearm after an accepted stop (ns), worst of two placements | at most 24.8 | 9.9 | 14.6 | 15.0 | 7.4 | merge |
-| reference count DC at wake (codes) | | 1343 | | | | convert |
+| reference count DC at wake (codes) | | 1343 | | | | convert (make convert) |
 
 The lsb bench loads the ring with the input stage of every unit of four banks (benches/bank_load.spice)
 and the real lap counter, and the merge bench keeps bank 0 on transistors with the other three as loads
-(doc/failures.rst). The conversion of four stops by the whole macro runs in the convert bench; rows
-that are not met yet, and every row and part not built yet, are listed with their reasons in
+(doc/failures.rst). The conversion of four stops by the whole macro runs in the convert bench, which
+takes about an hour of CPU a corner and is kept out of CI in benches/long.toml. Rows that are not met
+or not run in CI yet, and every row and part not built yet, are listed with their reasons in
 signoff/pending, which CI prints.
 
 ## Using it
@@ -62,7 +63,7 @@ path. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 that failed is on the pending list.
 
 Run the tests (Python measurement tests, the Icarus test of the logic, the generated-file check and
-`signoff run` on every configuration in signoff/):
+`signoff run` on every configuration in signoff/, about 20 minutes on 8 cores):
 
     make test
 
@@ -71,7 +72,8 @@ Run one bench at one corner while you design, for example the merge and rearm be
     make sim BENCH=merge CORNER=tt
 
 The main job, a conversion of the four stops by the whole macro at tt, prints the four results, their
-errors and the supply power (it takes about 45 CPU minutes and 5 GB):
+errors and the supply power. It takes about an hour of CPU and 5 GB, and leaves its log in
+build/long/convert_tt:
 
     make convert
 
@@ -81,4 +83,4 @@ errors and the supply power (it takes about 45 CPU minutes and 5 GB):
 |---|---|---|
 | lsb, one corner (signoff sim) | about 1 minute | 1.5 GB |
 | merge, one corner (signoff sim) | about 4 minutes | 2.7 GB |
-| convert at tt (signoff sim) | about 45 minutes | 5.1 GB |
+| convert at tt (make convert) | about an hour | 5.1 GB |
