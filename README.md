@@ -36,17 +36,17 @@ the generators in scripts/, and `make check-generated` fails when a committed co
 
 ## Results
 
-Every figure below is from the schematic, made by `signoff sim signoff/tdc.toml BENCH --corner CORNER`
-on this repository as committed, unless the row says otherwise.
+Every figure below is from the schematic, made by `signoff run signoff/tdc.toml` in `.ci/run` on this
+repository (report in build/signoff/tdc), unless the row says otherwise.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
 | LSB, mean stage delay (ps) | at most 200; 80 at tt (stretch) | 74.3 | 111.0 | 113.5 | 55.0 | lsb |
 | ring starts with one edge | 1 | 1 | 1 | 1 | 1 | lsb |
-| ring, lines and counters, supply current (uA) | | 554 | 341 | 319 | 817 | lsb |
+| ring, lines and counters, supply current (uA) | | 559 | 344 | 322 | 822 | lsb |
 | close stop merged, first capture intact | 1 | 1 | 1 | 1 | 1 | merge |
 | rearm after an accepted stop (ns), worst of two placements | at most 24.8 | 9.9 | 14.6 | 15.0 | 7.4 | merge |
-| reference count DC at wake (codes) | | 1343 | | | | convert (make convert) |
+| reference count DC at wake (codes) | | 1343 | | | | convert, by make convert (benches/long.toml) |
 
 The lsb bench loads the ring with the input stage of every unit of four banks (benches/bank_load.spice)
 and the real lap counter, and the merge bench keeps bank 0 on transistors with the other three as loads
@@ -79,8 +79,11 @@ build/long/convert_tt:
 
 ## Run table
 
-| Run | CPU time | Peak memory |
+| Run | Time | Peak memory |
 |---|---|---|
-| lsb, one corner (signoff sim) | about 1 minute | 1.5 GB |
-| merge, one corner (signoff sim) | about 4 minutes | 2.7 GB |
-| convert at tt (make convert) | about an hour | 5.1 GB |
+| whole of .ci/run, 8 cores, at most four simulations at once | 1341 s wall | |
+| its spec check (lsb and merge at four corners) | 657 s wall | |
+| its faults check (merge at four corners with the planted fault) | 678 s wall | |
+| lsb, one corner | about 1.5 CPU minutes | 1.5 GB |
+| merge, one corner | about 5 CPU minutes | 2.9 GB |
+| convert at tt (make convert) | about an hour of CPU | 5.1 GB |
