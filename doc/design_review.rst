@@ -74,12 +74,13 @@ the fix now in the design and the test or run that covers it. No limit was eased
        22 to 60 CPU minutes at ff_cold.
      - The calibration strobe and bank 3's strobe clear the start latch; the next DC follows done; the run
        ends at done; every transient has an explicit maximum step and saves only measured nets.
-     - ``convert`` at ff_cold with its CPU time and time-point count, in the README's run table.
+     - Not met yet: ``convert`` at tt takes about an hour of CPU (README run table), over the 15-minute
+       budget, so it runs outside CI (``make convert``); ff_cold has not run yet.
    * - R10
      - major
      - Two ripple runs in series and an untallied CI reach several hundred core-minutes.
      - One ripple run of two bursts at tt; faults aimed at short benches; CI at most 40 minutes on 8 cores.
-     - CI wall time and the time of each run, in the README's run table.
+     - CI wall time (1341 s) and the time of each run, in the README's run table.
    * - R11
      - minor
      - The odd ring ticks the lap copies 30 and 32 codes apart; windows taken as 31 read a copy mid-ripple.
