@@ -11,7 +11,7 @@ GENERATED := spice/tdc_core.spice spice/tdc_ring.spice spice/tdc_bank.spice spic
 
 include mk/logic.mk
 
-.PHONY: all spice check-generated test test-python signoff convert ripple sim clean
+.PHONY: all spice check-generated test test-python signoff convert ripple plot sim clean
 
 all: spice cosim
 
@@ -47,6 +47,10 @@ convert: all
 
 ripple: all
 	$(SIGNOFF) sim benches/long.toml ripple --corner $(CORNER) --out build/long/ripple_$(CORNER)
+
+# Redraw doc/corners.png from the last signoff run
+plot:
+	$(PYTHON) scripts/plot_results.py build/signoff/tdc/spec/values.csv
 
 sim: all
 	$(SIGNOFF) sim signoff/tdc.toml $(BENCH) --corner $(CORNER)
