@@ -51,7 +51,7 @@ repository (report in build/signoff/tdc), unless the row says otherwise.
 The lsb bench loads the ring with the input stage of every unit of four banks (benches/bank_load.spice)
 and the real lap counter, and the merge bench keeps bank 0 on transistors with the other three as loads
 (doc/failures.rst). The conversion of four stops by the whole macro runs in the convert bench, which
-takes about an hour of CPU a corner and is kept out of CI in benches/long.toml. Rows that are not met
+takes more than an hour of CPU a corner and is kept out of CI in benches/long.toml. Rows that are not met
 or not run in CI yet, and every row and part not built yet, are listed with their reasons in
 signoff/pending, which CI prints.
 
@@ -72,7 +72,7 @@ Run one bench at one corner while you design, for example the merge and rearm be
     make sim BENCH=merge CORNER=tt
 
 The main job, a conversion of the four stops by the whole macro at tt, prints the four results, their
-errors and the supply power. It takes about an hour of CPU and 5 GB, and leaves its log in
+errors and the supply power. It takes more than an hour of CPU and 5 GB, and leaves its log in
 build/long/convert_tt:
 
     make convert
@@ -86,4 +86,4 @@ build/long/convert_tt:
 | its faults check (merge at four corners with the planted fault) | 678 s wall | |
 | lsb, one corner | about 1.5 CPU minutes | 1.5 GB |
 | merge, one corner | about 5 CPU minutes | 2.9 GB |
-| convert at tt (make convert) | about an hour of CPU | 5.1 GB |
+| convert at tt (make convert) | not finished after 66 CPU minutes | 5.1 GB |
