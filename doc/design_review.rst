@@ -74,7 +74,7 @@ the fix now in the design and the test or run that covers it. No limit was eased
        22 to 60 CPU minutes at ff_cold.
      - The calibration strobe and bank 3's strobe clear the start latch; the next DC follows done; the run
        ends at done; every transient has an explicit maximum step and saves only measured nets.
-     - Not met yet: ``convert`` at tt takes more than an hour of CPU (README run table), over the 15-minute
+     - Not met yet: ``convert`` at tt takes about 75 CPU minutes (README run table), over the 15-minute
        budget, so it runs outside CI (``make convert``); ff_cold has not run yet.
    * - R10
      - major

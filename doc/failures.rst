@@ -40,3 +40,13 @@ ff_cold, so the whole-macro benches (convert, ripple) are kept out of CI in ``be
 run with ``make convert`` and ``make ripple``; their rows stand in ``signoff/pending``. Shortening the
 run (a looser truncation-error tolerance checked against a tight reference run, or a shorter wake
 calibration path in the bench) is the next step.
+
+Convert at tt ends without done
+-------------------------------
+
+The first whole ``make convert`` run at tt calibrated (DC = 1343 codes), the ring ran through the
+burst (1209 uW from the start to the fourth stop), but ``done`` never rose before the end of the
+transient at 5 us, so the logic printed no results and the post script failed with "1 bursts were
+driven but the logic reported 0" (16,681 time points, about 75 CPU minutes). The cause is not found
+yet. The next run must save the logic interface (ready, en_start, en_stop, clear, run, the strobes)
+around the start to see where the sequence stops.
