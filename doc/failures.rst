@@ -15,20 +15,31 @@ Memory of the kit's device models
 ---------------------------------
 
 The kit's ``sky130_fd_pr__nfet_01v8`` and ``pfet_01v8`` are subcircuits of about 5,400 lines with 48
-model bins each, and ngspice expands a full copy for every instance. Decks of 250, 1,000 and 3,000
-inverters took 5 s, 77 s and more than 8 minutes to parse, at about 1 MB for each transistor. With
+model bins each, and ngspice expands a full copy for every instance. Plain ngspice decks of 250, 1,000
+and 3,000 inverters at tt (scratch decks, not kept in the project) took 5 s, 77 s and more than 8
+minutes to parse, at about 1 MB for each transistor. With
 ``set skywaterpdk`` (in ``[spice] init`` of ``signoff/tdc.toml``) the 1,000-inverter deck parsed in 26 s
-instead of 77 s, with the same memory. The whole core of about 6,000 transistors therefore needs about
-7 GB for each run, which limits how many whole-macro runs can share the machine.
+instead of 77 s, with the same memory. The whole core of about 6,000 transistors held 5.1 GB in the
+``make convert`` run at tt, so at most four whole-macro runs can share a 24 GB machine (``SIGNOFF_JOBS``
+in the Makefile).
 
 Banks as loads in the lsb bench
 -------------------------------
 
 The lsb bench with four real banks (about 5,400 transistors) took 545 CPU s and 4.5 GB in a first
 trial. The ring only needs the banks as a load while they are not strobed, so the bench now loads
-every line with ``tdc_bank_load``, which holds each unit's input pair and tail as the bank has them
+every line with ``tdc_bank_load``, which holds each unit's input pair, bleeds and tail as the bank has them
 with the strobe low. The merge bench keeps bank 0 on transistors and loads the ring with three bank
 loads (``benches/core_banks0.spice``), for the same reason.
+
+Merge bench measures
+--------------------
+
+The first merge run printed no ``merged`` figure, because ``<`` and ``>`` in an ngspice control line
+redirect input and output. The comparisons now use ``lt`` and ``gt``. With the planted hold-off fault
+the hold-off outlasted the 50 ns transient at the slow corners, so the rearm measure found nothing and
+the fault was not a clean catch. The transient now runs to 60 ns, and the fault gives a rearm of 25.5 ns
+at ss_cold (signoff sim of a patched copy, schematic).
 
 Whole-macro runs are long
 -------------------------
