@@ -3,31 +3,30 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
-# Each whole-macro run holds about 5 GB, so at most four run at once on a 24 GB machine.
+# A whole-macro run holds about 4 GB, so at most four run at once on a 24 GB machine.
 SIGNOFF_JOBS ?= 4
 
-GENERATED := spice/tdc_core.spice spice/tdc_ring.spice spice/tdc_bank.spice spice/tdc_lapcnt.spice \
-             benches/convert.sp benches/ripple.sp benches/bank_load.spice benches/core_banks0.spice
+GENERATED := benches/convert.sp benches/ripple.sp
 
 include mk/logic.mk
 
-.PHONY: all spice check-generated test test-python signoff convert ripple plot sim clean
+.PHONY: all deps benches check-generated test test-python signoff convert plot sim clean
 
-all: spice cosim
+all: cosim
 
-# Regenerate the arrays and the co-simulated benches
-spice:
-	$(PYTHON) scripts/gen_ring.py
-	$(PYTHON) scripts/gen_bank.py
-	$(PYTHON) scripts/gen_lapcnt.py
-	$(PYTHON) scripts/gen_core.py
+# Install the Python packages that the measurements and tests import
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+
+# Regenerate the co-simulated benches
+benches:
 	$(PYTHON) scripts/gen_benches.py
 
-# Fail when a committed generated file differs from its generator's output
-check-generated: spice
+# Fail when a committed generated bench differs from its generator's output
+check-generated: benches
 	git diff --exit-code -- $(GENERATED)
 
-test-python:
+test-python: deps
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole
@@ -39,17 +38,14 @@ signoff: all
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: check-generated test-python test-logic signoff
+test: deps check-generated test-python test-logic signoff
 
-# Whole-macro runs, too long for CI: one conversion of the four stops, or the two ripple bursts
+# Main job: the whole macro converting four stops at one corner, on transistors
 convert: all
-	$(SIGNOFF) sim benches/long.toml convert --corner $(CORNER) --out build/long/convert_$(CORNER)
-
-ripple: all
-	$(SIGNOFF) sim benches/long.toml ripple --corner $(CORNER) --out build/long/ripple_$(CORNER)
+	$(SIGNOFF) sim signoff/tdc.toml convert --corner $(CORNER) --out build/convert_$(CORNER)
 
 # Redraw doc/corners.png from the last signoff run
-plot:
+plot: deps
 	$(PYTHON) scripts/plot_results.py build/signoff/tdc/spec/values.csv
 
 sim: all

@@ -2,6 +2,7 @@
 
 .include $ROOT/benches/bank_load.spice
 .include $ROOT/spice/tdc_lapcnt.spice
+.include $ROOT/spice/tdc_core.spice
 
 * pass the supply to the control block
 .csparam supply = {vdd}
@@ -43,10 +44,8 @@ Xhold0p strobe0 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 Xbank0 strobe0
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30
-+ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10 qan0 qan1 qan2 qan3 qan4 qan5 qan6 qan7 qan8 qan9 qan10
-+ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qbn0 qbn1 qbn2 qbn3 qbn4 qbn5 qbn6 qbn7 qbn8 qbn9 qbn10
-+ d0_0 d0_1 d0_2 d0_3 d0_4 d0_5 d0_6 d0_7 d0_8 d0_9 d0_10 d0_11 d0_12 d0_13 d0_14 d0_15 d0_16 d0_17 d0_18 d0_19 d0_20 d0_21 d0_22 d0_23 d0_24 d0_25 d0_26
-+ d0_27 d0_28 d0_29 d0_30 d0_31 d0_32 d0_33 d0_34 d0_35 d0_36 d0_37 d0_38 d0_39 d0_40 d0_41 d0_42 d0_43 d0_44 d0_45 d0_46 d0_47 d0_48 d0_49 d0_50 d0_51 d0_52
++ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
 + vdd 0 tdc_bank_load
 
 * hold the strobe of bank 1 low
@@ -55,10 +54,8 @@ Xhold1p strobe1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 Xbank1 strobe1
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30
-+ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10 qan0 qan1 qan2 qan3 qan4 qan5 qan6 qan7 qan8 qan9 qan10
-+ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qbn0 qbn1 qbn2 qbn3 qbn4 qbn5 qbn6 qbn7 qbn8 qbn9 qbn10
-+ d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 d1_7 d1_8 d1_9 d1_10 d1_11 d1_12 d1_13 d1_14 d1_15 d1_16 d1_17 d1_18 d1_19 d1_20 d1_21 d1_22 d1_23 d1_24 d1_25 d1_26
-+ d1_27 d1_28 d1_29 d1_30 d1_31 d1_32 d1_33 d1_34 d1_35 d1_36 d1_37 d1_38 d1_39 d1_40 d1_41 d1_42 d1_43 d1_44 d1_45 d1_46 d1_47 d1_48 d1_49 d1_50 d1_51 d1_52
++ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
 + vdd 0 tdc_bank_load
 
 * hold the strobe of bank 2 low
@@ -67,10 +64,8 @@ Xhold2p strobe2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 Xbank2 strobe2
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30
-+ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10 qan0 qan1 qan2 qan3 qan4 qan5 qan6 qan7 qan8 qan9 qan10
-+ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qbn0 qbn1 qbn2 qbn3 qbn4 qbn5 qbn6 qbn7 qbn8 qbn9 qbn10
-+ d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 d2_8 d2_9 d2_10 d2_11 d2_12 d2_13 d2_14 d2_15 d2_16 d2_17 d2_18 d2_19 d2_20 d2_21 d2_22 d2_23 d2_24 d2_25 d2_26
-+ d2_27 d2_28 d2_29 d2_30 d2_31 d2_32 d2_33 d2_34 d2_35 d2_36 d2_37 d2_38 d2_39 d2_40 d2_41 d2_42 d2_43 d2_44 d2_45 d2_46 d2_47 d2_48 d2_49 d2_50 d2_51 d2_52
++ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
 + vdd 0 tdc_bank_load
 
 * hold the strobe of bank 3 low
@@ -79,127 +74,50 @@ Xhold3p strobe3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 Xbank3 strobe3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30
-+ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10 qan0 qan1 qan2 qan3 qan4 qan5 qan6 qan7 qan8 qan9 qan10
-+ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qbn0 qbn1 qbn2 qbn3 qbn4 qbn5 qbn6 qbn7 qbn8 qbn9 qbn10
-+ d3_0 d3_1 d3_2 d3_3 d3_4 d3_5 d3_6 d3_7 d3_8 d3_9 d3_10 d3_11 d3_12 d3_13 d3_14 d3_15 d3_16 d3_17 d3_18 d3_19 d3_20 d3_21 d3_22 d3_23 d3_24 d3_25 d3_26
-+ d3_27 d3_28 d3_29 d3_30 d3_31 d3_32 d3_33 d3_34 d3_35 d3_36 d3_37 d3_38 d3_39 d3_40 d3_41 d3_42 d3_43 d3_44 d3_45 d3_46 d3_47 d3_48 d3_49 d3_50 d3_51 d3_52
++ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
 + vdd 0 tdc_bank_load
 
 * clear the lap counter until the start
 Xcount lapa lapb clear
-+ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10 qan0 qan1 qan2 qan3 qan4 qan5 qan6 qan7 qan8 qan9 qan10
-+ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qbn0 qbn1 qbn2 qbn3 qbn4 qbn5 qbn6 qbn7 qbn8 qbn9 qbn10
++ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
 + vdd 0 tdc_lapcnt
 
-* add estimated wire loads on the tap lines and counter bits, and the lap clock steering load
-Cwire_t0 t0 0 8f
-Cwire_t1 t1 0 8f
-Cwire_t2 t2 0 8f
-Cwire_t3 t3 0 8f
-Cwire_t4 t4 0 8f
-Cwire_t5 t5 0 8f
-Cwire_t6 t6 0 8f
-Cwire_t7 t7 0 8f
-Cwire_t8 t8 0 8f
-Cwire_t9 t9 0 8f
-Cwire_t10 t10 0 8f
-Cwire_t11 t11 0 8f
-Cwire_t12 t12 0 8f
-Cwire_t13 t13 0 8f
-Cwire_t14 t14 0 8f
-Cwire_t15 t15 0 8f
-Cwire_t16 t16 0 8f
-Cwire_t17 t17 0 8f
-Cwire_t18 t18 0 8f
-Cwire_t19 t19 0 8f
-Cwire_t20 t20 0 8f
-Cwire_t21 t21 0 8f
-Cwire_t22 t22 0 8f
-Cwire_t23 t23 0 8f
-Cwire_t24 t24 0 8f
-Cwire_t25 t25 0 8f
-Cwire_t26 t26 0 8f
-Cwire_t27 t27 0 8f
-Cwire_t28 t28 0 8f
-Cwire_t29 t29 0 8f
-Cwire_t30 t30 0 8f
-Cwire_c0 c0 0 8f
-Cwire_c1 c1 0 8f
-Cwire_c2 c2 0 8f
-Cwire_c3 c3 0 8f
-Cwire_c4 c4 0 8f
-Cwire_c5 c5 0 8f
-Cwire_c6 c6 0 8f
-Cwire_c7 c7 0 8f
-Cwire_c8 c8 0 8f
-Cwire_c9 c9 0 8f
-Cwire_c10 c10 0 8f
-Cwire_c11 c11 0 8f
-Cwire_c12 c12 0 8f
-Cwire_c13 c13 0 8f
-Cwire_c14 c14 0 8f
-Cwire_c15 c15 0 8f
-Cwire_c16 c16 0 8f
-Cwire_c17 c17 0 8f
-Cwire_c18 c18 0 8f
-Cwire_c19 c19 0 8f
-Cwire_c20 c20 0 8f
-Cwire_c21 c21 0 8f
-Cwire_c22 c22 0 8f
-Cwire_c23 c23 0 8f
-Cwire_c24 c24 0 8f
-Cwire_c25 c25 0 8f
-Cwire_c26 c26 0 8f
-Cwire_c27 c27 0 8f
-Cwire_c28 c28 0 8f
-Cwire_c29 c29 0 8f
-Cwire_c30 c30 0 8f
-Cwire_qa0 qa0 0 5f
-Cwire_qa1 qa1 0 5f
-Cwire_qa2 qa2 0 5f
-Cwire_qa3 qa3 0 5f
-Cwire_qa4 qa4 0 5f
-Cwire_qa5 qa5 0 5f
-Cwire_qa6 qa6 0 5f
-Cwire_qa7 qa7 0 5f
-Cwire_qa8 qa8 0 5f
-Cwire_qa9 qa9 0 5f
-Cwire_qa10 qa10 0 5f
-Cwire_qan0 qan0 0 5f
-Cwire_qan1 qan1 0 5f
-Cwire_qan2 qan2 0 5f
-Cwire_qan3 qan3 0 5f
-Cwire_qan4 qan4 0 5f
-Cwire_qan5 qan5 0 5f
-Cwire_qan6 qan6 0 5f
-Cwire_qan7 qan7 0 5f
-Cwire_qan8 qan8 0 5f
-Cwire_qan9 qan9 0 5f
-Cwire_qan10 qan10 0 5f
-Cwire_qb0 qb0 0 5f
-Cwire_qb1 qb1 0 5f
-Cwire_qb2 qb2 0 5f
-Cwire_qb3 qb3 0 5f
-Cwire_qb4 qb4 0 5f
-Cwire_qb5 qb5 0 5f
-Cwire_qb6 qb6 0 5f
-Cwire_qb7 qb7 0 5f
-Cwire_qb8 qb8 0 5f
-Cwire_qb9 qb9 0 5f
-Cwire_qb10 qb10 0 5f
-Cwire_qbn0 qbn0 0 5f
-Cwire_qbn1 qbn1 0 5f
-Cwire_qbn2 qbn2 0 5f
-Cwire_qbn3 qbn3 0 5f
-Cwire_qbn4 qbn4 0 5f
-Cwire_qbn5 qbn5 0 5f
-Cwire_qbn6 qbn6 0 5f
-Cwire_qbn7 qbn7 0 5f
-Cwire_qbn8 qbn8 0 5f
-Cwire_qbn9 qbn9 0 5f
-Cwire_qbn10 qbn10 0 5f
-Csteer_a lapa 0 5f
-Csteer_b lapb 0 5f
+* add estimated wire loads on the tap lines and the lap clock steering load
+Xwire0 t0 c0 0 core_tap_line
+Xwire1 t1 c1 0 core_tap_line
+Xwire2 t2 c2 0 core_tap_line
+Xwire3 t3 c3 0 core_tap_line
+Xwire4 t4 c4 0 core_tap_line
+Xwire5 t5 c5 0 core_tap_line
+Xwire6 t6 c6 0 core_tap_line
+Xwire7 t7 c7 0 core_tap_line
+Xwire8 t8 c8 0 core_tap_line
+Xwire9 t9 c9 0 core_tap_line
+Xwire10 t10 c10 0 core_tap_line
+Xwire11 t11 c11 0 core_tap_line
+Xwire12 t12 c12 0 core_tap_line
+Xwire13 t13 c13 0 core_tap_line
+Xwire14 t14 c14 0 core_tap_line
+Xwire15 t15 c15 0 core_tap_line
+Xwire16 t16 c16 0 core_tap_line
+Xwire17 t17 c17 0 core_tap_line
+Xwire18 t18 c18 0 core_tap_line
+Xwire19 t19 c19 0 core_tap_line
+Xwire20 t20 c20 0 core_tap_line
+Xwire21 t21 c21 0 core_tap_line
+Xwire22 t22 c22 0 core_tap_line
+Xwire23 t23 c23 0 core_tap_line
+Xwire24 t24 c24 0 core_tap_line
+Xwire25 t25 c25 0 core_tap_line
+Xwire26 t26 c26 0 core_tap_line
+Xwire27 t27 c27 0 core_tap_line
+Xwire28 t28 c28 0 core_tap_line
+Xwire29 t29 c29 0 core_tap_line
+Xwire30 t30 c30 0 core_tap_line
+Csteer_a lapa 0 10f
+Csteer_b lapb 0 10f
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@ Merge of a close stop and rearm after the hold-off
 .include $ROOT/spice/tdc_bank.spice
 .include $ROOT/benches/bank_load.spice
 .include $ROOT/spice/tdc_lapcnt.spice
-.include $ROOT/benches/core_banks0.spice
+.include $ROOT/spice/tdc_core.spice
 .csparam supply = {vdd}
 .param tfirst=20n
 
@@ -24,26 +24,59 @@ rclk clk_src clk_ref 50
 vclear clear_src 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
 vens ens_src 0 pwl(0 0 5n 0 5.1n {vdd})
 vcal cal_src 0 0
+vhalt halt_src 0 0
 rclear clear_src clear_i 50
 rens ens_src en_i 50
 rcal cal_src cal_i 50
+rhalt halt_src halt_i 50
 
-xdut start stop clk_ref cal_i en_i en_i clear_i clk_o start_o run_o s_o0 s_o1 s_o2 s_o3
-+ b0_0 b0_1 b0_2 b0_3 b0_4 b0_5 b0_6 b0_7 b0_8 b0_9 b0_10 b0_11 b0_12 b0_13 b0_14 b0_15 b0_16 b0_17
-+ b0_18 b0_19 b0_20 b0_21 b0_22 b0_23 b0_24 b0_25 b0_26 b0_27 b0_28 b0_29 b0_30 b0_31 b0_32 b0_33
-+ b0_34 b0_35 b0_36 b0_37 b0_38 b0_39 b0_40 b0_41 b0_42 b0_43 b0_44 b0_45 b0_46 b0_47 b0_48 b0_49
-+ b0_50 b0_51 b0_52 b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b1_6 b1_7 b1_8 b1_9 b1_10 b1_11 b1_12 b1_13 b1_14
-+ b1_15 b1_16 b1_17 b1_18 b1_19 b1_20 b1_21 b1_22 b1_23 b1_24 b1_25 b1_26 b1_27 b1_28 b1_29 b1_30
-+ b1_31 b1_32 b1_33 b1_34 b1_35 b1_36 b1_37 b1_38 b1_39 b1_40 b1_41 b1_42 b1_43 b1_44 b1_45 b1_46
-+ b1_47 b1_48 b1_49 b1_50 b1_51 b1_52 b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 b2_6 b2_7 b2_8 b2_9 b2_10 b2_11
-+ b2_12 b2_13 b2_14 b2_15 b2_16 b2_17 b2_18 b2_19 b2_20 b2_21 b2_22 b2_23 b2_24 b2_25 b2_26 b2_27
-+ b2_28 b2_29 b2_30 b2_31 b2_32 b2_33 b2_34 b2_35 b2_36 b2_37 b2_38 b2_39 b2_40 b2_41 b2_42 b2_43
-+ b2_44 b2_45 b2_46 b2_47 b2_48 b2_49 b2_50 b2_51 b2_52 b3_0 b3_1 b3_2 b3_3 b3_4 b3_5 b3_6 b3_7 b3_8
-+ b3_9 b3_10 b3_11 b3_12 b3_13 b3_14 b3_15 b3_16 b3_17 b3_18 b3_19 b3_20 b3_21 b3_22 b3_23 b3_24
-+ b3_25 b3_26 b3_27 b3_28 b3_29 b3_30 b3_31 b3_32 b3_33 b3_34 b3_35 b3_36 b3_37 b3_38 b3_39 b3_40
-+ b3_41 b3_42 b3_43 b3_44 b3_45 b3_46 b3_47 b3_48 b3_49 b3_50 b3_51 b3_52 vdd 0 tdc_core_banks0
+* core with bank 0 on transistors and the other three as loads
+xdut start stop clk_ref cal_i en_i en_i clear_i halt_i clk_o start_o busy_o s_o0 s_o1 s_o2 s_o3 s0 s1 s2 s3
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30
++ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
++ vdd 0 tdc_engine
+xbank0 s0
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30
++ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
++ b0_0 b0_1 b0_2 b0_3 b0_4 b0_5 b0_6 b0_7 b0_8 b0_9 b0_10 b0_11 b0_12 b0_13 b0_14 b0_15 b0_16 b0_17 b0_18 b0_19 b0_20 b0_21 b0_22 b0_23 b0_24 b0_25 b0_26
++ b0_27 b0_28 b0_29 b0_30 b0_31 b0_32 b0_33 b0_34 b0_35 b0_36 b0_37 b0_38 b0_39 b0_40 b0_41 b0_42 b0_43 b0_44 b0_45 b0_46 b0_47 b0_48 b0_49 b0_50 b0_51 b0_52
++ vdd 0 tdc_bank
+xbank1 s1
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30
++ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
++ vdd 0 tdc_bank_load
+xbank2 s2
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30
++ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
++ vdd 0 tdc_bank_load
+xbank3 s3
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30
++ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
++ vdd 0 tdc_bank_load
 
-.save v(vsrc) v(stop_src) v(s_o0) v(s_o1) v(s_o2) v(s_o3) v(xdut.stopg) v(xdut.lapb) v(xdut.xsteer.hf)
+* supply decoupling as in tdc_core
+xdecap0 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap1 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap2 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap3 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap4 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap5 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap6 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap7 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap8 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap9 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+.save v(vsrc) v(stop_src) v(s_o0) v(s_o1) v(s_o2) v(s_o3) v(xdut.stopg) v(xdut.xsteer.stopc) v(xdut.lapb) v(xdut.xsteer.hf)
 + v(b0_0) v(b0_1) v(b0_2) v(b0_3) v(b0_4) v(b0_5) v(b0_6) v(b0_7) v(b0_8) v(b0_9) v(b0_10)
 + v(b0_11) v(b0_12) v(b0_13) v(b0_14) v(b0_15) v(b0_16) v(b0_17) v(b0_18) v(b0_19) v(b0_20)
 + v(b0_21) v(b0_22) v(b0_23) v(b0_24) v(b0_25) v(b0_26) v(b0_27) v(b0_28) v(b0_29) v(b0_30)
@@ -61,7 +94,7 @@ while placement lt 2
     * place the first stop 5 ps after a tick of lapb at the steering
     meas tran tick when v(xdut.lapb)=$&vhalf rise=3
     meas tran tpad when v(stop_src)=$&vhalf rise=1
-    meas tran tsteer when v(xdut.stopg)=$&vhalf rise=1
+    meas tran tsteer when v(xdut.xsteer.stopc)=$&vhalf rise=1
     let tnext = tick - (tsteer - tpad) + 5p - 0.05n
     alterparam tfirst = $&tnext
     reset

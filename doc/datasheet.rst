@@ -42,33 +42,47 @@ Pins
      - results updated; held until the next burst starts
    * - ready
      - out
-     - armed for a start
+     - armed for a start; low at once while a burst is under way (busy)
    * - dc[15:0]
      - out
      - reference count used by the last division
-   * - status[3:0]
+   * - status[4:0]
      - out
-     - start while busy, a hit out of range, fewer than four hits, divide guard
+     - bit 0 a start while busy or not ready, bit 1 a hit at or past the range (DB >= DC), bit 2 fewer
+       than four hits, bit 3 divide guard, bit 4 a stop before the start (DB < 0)
 
 Operation
 ---------
 
 The release of ``rst_n`` runs the wake calibration. The logic routes ``clk_ref`` into both path gates,
 passes one rising edge to the start path and the next to the stop path, and bank 0 captures DC. The
-calibration strobe clears the start latch, so the ring stops at once. The logic then clears the
-banks and raises ``ready`` on a cycle where the synchronised start pin is low.
+calibration strobe clears the start latch, so the ring stops at once. The gate enables change only
+while ``clk_ref`` is low, so each gate passes whole clock pulses. The logic then asserts the clear and
+raises ``ready`` once its synchronised copies of busy and of the start pin both read low.
 
-A start edge sets the start latch, which enables the ring and the steering. Each stop that arrives
-while the steering is armed strobes the bank that holds the token, and the token moves to the next
-bank. Further stops are ignored for four half-lap ticks (92 to 124 codes), so a stop 2 ns behind
-another is merged. The fourth strobe clears the start latch; otherwise the burst ends at the range
-timeout, one to two reference periods after the start. Every gate fires only on a rising edge that
-follows a low seen while armed, so a pin that is already high when its gate opens gives no edge.
+A start edge sets the start latch, which enables the ring and the steering, and the busy latch. While
+busy is set the start gate passes no edge and the ``ready`` pin is low, and busy, not the start latch,
+tells the logic that a burst has begun. Each stop reaches the strobe latches through a stop delay of ten
+ring-like stages, so a stop that follows the start by 0.2 ns is still accepted. The strobe latch of the
+bank that holds the token decides alone whether a stop is accepted, and the token moves on. Further
+stops are ignored for four half-lap ticks (92 to 124 codes), so a stop 2 ns behind another is merged.
+The fourth strobe clears the start latch. Otherwise the burst ends at the range timeout, the
+``clk_ref`` edge at which the logic's synchronised busy first reads high, one to two reference periods
+after the start, where the logic raises halt, which stops the ring. The strobes hold their banks until
+the logic has read them. Every gate fires only on a rising edge that follows a low seen while armed,
+so a pin that is already high when its gate opens gives no edge.
 
 The logic decodes each bank from the defect position and polarity of the phase snapshot and the lap
-copy that had settled, subtracts the designed path offset N_OFFSET from DB and DC alike, tests the
-range on the counts, and divides in four 20-bit lanes in 20 clock cycles. ``done`` then rises and the
-next DC is measured.
+copy that had settled, and subtracts the designed path offset N_OFFSET = 11 codes from DB and DC alike.
+After the last bank has been read it asserts the clear, which releases the banks and busy. A hit is
+valid only when 0 <= DB < DC. The four 20-bit divider lanes then run in 20 clock cycles, ``done``
+rises and the next DC is measured.
+
+A stop that leads the start by less than the stop delay less the start-to-armed time reaches an armed
+steering and is captured. It decodes below zero and is returned invalid with status bit 4. On the
+schematic (``signoff sim`` of the ``early`` bench at each corner) a stop 0.5 ns ahead of the start is
+ignored at tt and ff_cold and captured at code 0 at ss_hot and code 7 at ss_cold, both below
+N_OFFSET, so such a stop never returns a valid result.
 
 Figures
 -------

@@ -91,3 +91,80 @@ the fix now in the design and the test or run that covers it. No limit was eased
      - A TSPC or C2MOS node left floating for a microsecond leaks away at ff and 125 C.
      - Weak keepers in ``tdc_tspc`` and static C2MOS flip-flops in ``tdc_steer``.
      - Not run yet: the counter and steering hold at ff, 125 C, 1.62 V and 1.98 V.
+
+Review of the first landing
+---------------------------
+
+The first landing was read again block by block, with its lsb and convert runs repeated where they decide
+the plan, and a second reading of the plan's cases came in as a list of its own. The rows below keep the
+cases that held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R13
+     - critical
+     - The first whole convert run at tt took 75 CPU minutes and 5.1 GB, so four corners cannot run in CI.
+     - KLU, the burst within two reference periods of ready, the run ending at done, a 5 ns maximum step
+       where only clk_ref moves, and no idle transistors: the units lost their SR latches and the lap bits
+       are static latches (``tdc_lapbit``), about 1,600 of the core's 6,000 transistors.
+     - ``convert`` at every corner in CI, each log ending with ngspice's rusage; the README's run table.
+   * - R14
+     - major
+     - In that run done never rose before 5 us, so no interval came back.
+     - The sequence was rebuilt around the busy latch and halt (R15, R17); the logic prints every state
+       change in the co-simulation.
+     - ``convert`` returns four results (README results table).
+   * - R15
+     - major
+     - With the 1 MHz clock a burst of four stops ends before the next clk_ref edge, so ready stays high
+       and a second start sets the start latch again with the token full, losing all its hits silently.
+     - A static busy latch in ``tdc_steer``, set by the accepted start and cleared only by the logic's
+       clear, disables the start gate, feeds the synchroniser and forces the ready pin low.
+     - Icarus test ``tests/logic``: case ``r15_second_start``. Not run yet on transistors.
+   * - R16
+     - major
+     - The start must arm the steering before a stop can be accepted, so a stop 0.3 ns after the start is
+       ignored and the next echo becomes hit 0.
+     - A stop delay of ten ring stages ahead of the strobe latches, counted in N_OFFSET.
+     - ``early`` bench, row ``early_stop``: a stop 0.2 ns after the start is accepted at every corner.
+   * - R17
+     - critical
+     - A latch closed by its strobe reopens when the strobe falls, so a burst that ends at the range timeout
+       loses its lap counts at the clear before decode.
+     - At the range timeout the logic raises halt, which clears the start latch alone; the strobes hold the
+       banks until the last bank has been read, and only then comes the clear.
+     - Icarus test ``tests/logic``: case ``r17_timeout``; ``merge`` checks that bank 0 holds its capture
+       while the ring runs on. Not run yet on transistors as a whole-macro burst ending at the timeout.
+   * - R18
+     - major
+     - With the stop delay a stop just before the start reaches an armed steering and fills bank 0 with
+       DB below zero, pushing a real stop out.
+     - Such a hit decodes below zero and is returned invalid with status bit 4, stop before start.
+     - ``early`` bench, row ``stop_before_start`` (a stop 0.5 ns ahead of the start); Icarus case
+       ``r18_stop_before_start``.
+   * - R19
+     - minor
+     - A logic that waits for busy low before its first clear never arms.
+     - The clear is held in reset, asserted before every calibration and after every decode, and the
+       logic arms only after its synchronised busy reads low.
+     - Icarus test ``tests/logic``: cases ``r19_clear_in_reset``, ``r19_busy_held`` and
+       ``r19_ready_after_clear``.
+   * - R20
+     - minor
+     - A model without supply dependence cannot choose the worst ripple phase.
+     - The ripple bench puts the start at the phase where cos(phi) - cos(2 pi f t + phi) is largest over the
+       four stops (22 degrees of the supply sine, the same size as at 202).
+     - ``ripple`` at tt. The model is not built yet.
+   * - R21
+     - minor
+     - The t lines alternate 67.4 and 81.3 ps a stage at tt, a systematic 0.09 LSB against the 5 %
+       rise-fall budget.
+     - The ``dnl`` bench finds whether the units' decisions alternate too.
+     - ``dnl`` at tt with 30 samples.

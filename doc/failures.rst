@@ -29,8 +29,8 @@ Banks as loads in the lsb bench
 The lsb bench with four real banks (about 5,400 transistors) took 545 CPU s and 4.5 GB in a first
 trial. The ring only needs the banks as a load while they are not strobed, so the bench now loads
 every line with ``tdc_bank_load``, which holds each unit's input pair, bleeds and tail as the bank has them
-with the strobe low. The merge bench keeps bank 0 on transistors and loads the ring with three bank
-loads (``benches/core_banks0.spice``), for the same reason.
+with the strobe low. The merge and early benches keep bank 0 on transistors and load the ring with three bank
+loads around ``tdc_engine``, for the same reason.
 
 Merge bench measures
 --------------------
@@ -44,20 +44,30 @@ at ss_cold (signoff sim of a patched copy, schematic).
 Whole-macro runs are long
 -------------------------
 
-The convert run holds 5.1 GB and reached the end of the wake calibration (DC printed, about 1.3 us of
+The first convert run held 5.1 GB and reached the end of the wake calibration (DC printed, about 1.3 us of
 simulated time) after about 30 CPU minutes at tt, most of it with the ring running: the transient steps
-stay at a few picoseconds while any of the 31 stages switches. The plan budgets 15 CPU minutes at
-ff_cold, so the whole-macro benches (convert, ripple) are kept out of CI in ``benches/long.toml`` and
-run with ``make convert`` and ``make ripple``; their rows stand in ``signoff/pending``. Shortening the
-run (a looser truncation-error tolerance checked against a tight reference run, or a shorter wake
-calibration path in the bench) is the next step.
+stay at a few picoseconds while any of the 31 stages switches. It was kept out of CI until the run time
+below was reached.
 
 Convert at tt ends without done
 -------------------------------
 
-The first whole ``make convert`` run at tt calibrated (DC = 1343 codes), the ring ran through the
-burst (1209 uW from the start to the fourth stop), but ``done`` never rose before the end of the
-transient at 5 us, so the logic printed no results and the post script failed with "1 bursts were
-driven but the logic reported 0" (16,681 time points, about 75 CPU minutes). The cause is not found
-yet. The next run must save the logic interface (ready, en_start, en_stop, clear, run, the strobes)
-around the start to see where the sequence stops.
+The first whole ``make convert`` run at tt calibrated (DC = 1343 codes) and the ring ran through the
+burst (1209 uW from the start to the fourth stop), but the post script failed with "1 bursts were driven
+but the logic reported 0". The same failure came back after the redesign, and that run's state trace
+(the co-simulated logic now prints every state change) showed the cause: done did rise, at 4450 ns, and
+the bench stopped its transient right there (``stop when v(done_a)``), while the co-simulation wrapper
+printed its report only at the next clk_ref edge, 100 ns later, so the report was never printed. The
+wrapper now prints the report in the time step where done rises.
+
+Run time of the whole macro
+---------------------------
+
+With the SR latches of the units and the StrongARM lap units gone (about 1,600 transistors), KLU, a 5 ns
+maximum step and the run ending at done, the convert run at tt took 1453 CPU s and 4.04 GB for 13,457
+accepted time points (0.107 s each). About 9 CPU minutes of that is each 100 ns of ring running, so the
+wake calibration and the burst together cost about 18 minutes. In copies of the lsb bench at tt with the
+default reltol (scratch runs, not kept), device bypass (``option bypass=1``) cut the run by 12 % with the
+LSB unchanged to 0.01 %; a truncation-error tolerance of 14 instead of 7
+moved the LSB by 10 % and broke the start-up check, and Gear integration was 13 % slower, so neither is
+used.

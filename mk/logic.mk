@@ -6,7 +6,7 @@ LOGIC_DEFAULT_GOAL := $(.DEFAULT_GOAL)
 IVERILOG ?= iverilog
 VVP      ?= vvp
 
-TDC_N_OFFSET ?= 0
+TDC_N_OFFSET ?= 11
 TDC_TICK_A   ?= 45
 TDC_TICK_B   ?= 15
 TDC_SETTLE   ?= 24

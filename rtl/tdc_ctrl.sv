@@ -12,7 +12,7 @@ module tdc_ctrl #(
     input  logic        clk_ref,
     input  logic        rst_n,
     input  logic        start_pin,
-    input  logic        run,
+    input  logic        busy,
     input  logic [3:0]  strobe,
     input  logic [52:0] bank0,
     input  logic [52:0] bank1,
@@ -22,6 +22,7 @@ module tdc_ctrl #(
     output logic        en_start,
     output logic        en_stop,
     output logic        clear,
+    output logic        halt,
     output logic [19:0] result0,
     output logic [19:0] result1,
     output logic [19:0] result2,
@@ -30,7 +31,7 @@ module tdc_ctrl #(
     output logic        done,
     output logic        ready,
     output logic [15:0] dc,
-    output logic [3:0]  status
+    output logic [4:0]  status
 );
 
     localparam int LAP = 62;
@@ -65,36 +66,68 @@ module tdc_ctrl #(
     logic [4:0]  count;
     logic [1:0]  awake;
     logic [5:0]  sync_first, sync_second;
-    logic        start_sync, run_sync, start_last;
+    logic        start_sync, busy_sync, busy_first;
     logic [3:0]  strobe_sync;
     logic [3:0]  hits;
-    logic        start_taken;
-    logic        burst, armed, start_rise, decoding, dc_ok, accept, cal_strobe, awake_done;
+    logic        ready_armed;
+    logic        refused_toggle, refused_first, refused_sync, refused_last, refused_seen;
+    logic        armed, timeout, decoding, last_read, dc_ok, accept, cal_strobe, awake_done;
 
     // Synchronise the asynchronous inputs
     always_ff @(posedge clk_ref or negedge rst_n)
         if (!rst_n) begin
             sync_first  <= '0;
             sync_second <= '0;
-            start_last  <= 1'b0;
             awake       <= '0;
         end else begin
-            sync_first  <= {strobe, run, start_pin};
+            sync_first  <= {strobe, busy, start_pin};
             sync_second <= sync_first;
-            start_last  <= start_sync;
             awake       <= {awake[0], 1'b1};
         end
 
     assign start_sync  = sync_second[0];
-    assign run_sync    = sync_second[1];
+    assign busy_first  = sync_first[1];
+    assign busy_sync   = sync_second[1];
     assign strobe_sync = sync_second[5:2];
-    assign start_rise  = start_sync && !start_last;
     assign cal_strobe  = strobe_sync[0];
     assign awake_done  = awake[1];
 
-    // A start latch too short for the synchroniser still leaves its strobes set
-    assign burst = run_sync || (|strobe_sync);
     assign armed = state == ARM || state == READY;
+
+    // Range timeout
+    // The timeout is the edge at which the synchronised busy first reads high.
+    // Halt is taken from the first synchroniser stage, in parallel with the
+    // second, so that it rises at that edge and not one period later.
+    assign timeout = armed && busy_first;
+
+    // Ready pin
+    // The busy input is not synchronised here, so the pin drops as soon as the
+    // core accepts a start.
+    assign ready = ready_armed && !busy;
+
+    // Record every start edge that the core refuses
+    // A start that comes and goes between two clk_ref edges is invisible to
+    // the synchroniser, so the edge itself toggles a flag that is then
+    // synchronised. Busy rises only after the edge that sets it, so an
+    // accepted start samples it low.
+    always_ff @(posedge start_pin or negedge rst_n)
+        if (!rst_n)
+            refused_toggle <= 1'b0;
+        else if (busy || !en_start)
+            refused_toggle <= !refused_toggle;
+
+    always_ff @(posedge clk_ref or negedge rst_n)
+        if (!rst_n) begin
+            refused_first <= 1'b0;
+            refused_sync  <= 1'b0;
+            refused_last  <= 1'b0;
+        end else begin
+            refused_first <= refused_toggle;
+            refused_sync  <= refused_first;
+            refused_last  <= refused_sync;
+        end
+
+    assign refused_seen = refused_sync != refused_last;
 
     // Ripple adder
     // Arithmetic is written out as ripple carry because the flow maps operators
@@ -116,7 +149,8 @@ module tdc_ctrl #(
     logic [1:0]  index;
     logic [52:0] word;
 
-    assign decoding = state == DECODE && count < 5'd4;
+    assign decoding  = state == DECODE && count < 5'd4;
+    assign last_read = state == DECODE && count == 5'd3;
     assign index = decoding ? count[1:0] : 2'd0;
 
     always_comb
@@ -220,10 +254,10 @@ module tdc_ctrl #(
             CAL_STOP:  next_state = CAL_WAIT;
             CAL_WAIT:  if (cal_strobe || count == CAL_TIMEOUT) next_state = CAL_CLEAR;
             CAL_CLEAR: next_state = SETTLING;
-            SETTLING:  if (!start_sync && !burst) next_state = ARM;
-            ARM:       if (burst) next_state = DRAIN;
+            SETTLING:  if (!start_sync && !busy_sync) next_state = ARM;
+            ARM:       if (busy_sync) next_state = DRAIN;
                        else if (!start_sync) next_state = READY;
-            READY:     if (burst) next_state = DRAIN;
+            READY:     if (busy_sync) next_state = DRAIN;
             DRAIN:     if (count == DRAIN_CYCLES - 1) next_state = SAMPLE;
             SAMPLE:    next_state = DECODE;
             DECODE:    if (count == LAST_CYCLE) next_state = CAL_SETUP;
@@ -236,18 +270,26 @@ module tdc_ctrl #(
             state <= WAKE;
             count <= '0;
             clear <= 1'b1;
-            ready <= 1'b0;
+            ready_armed <= 1'b0;
         end else begin
             state <= next_state;
             count <= next_state != state ? 5'd0 : count + 5'd1;
-            clear <= next_state == WAKE || next_state == CAL_CLEAR || next_state == SAMPLE;
-            ready <= next_state == READY;
+            clear <= next_state == WAKE || next_state == CAL_CLEAR || last_read;
+            ready_armed <= next_state == READY;
         end
 
+    // Halt from the range timeout to the clear after the decode
+    always_ff @(posedge clk_ref or negedge rst_n)
+        if (!rst_n)
+            halt <= 1'b0;
+        else if (timeout)
+            halt <= 1'b1;
+        else if (clear)
+            halt <= 1'b0;
+
     // Gate controls on the falling edge
-    // The enables drop on the falling edge after the synchronised start is
-    // seen, one edge ahead of the state change, so the range timeout is the
-    // edge that detects the start.
+    // The enables drop on the falling edge after the range timeout, one edge
+    // ahead of the state change.
     always_ff @(negedge clk_ref or negedge rst_n)
         if (!rst_n) begin
             cal      <= 1'b0;
@@ -256,19 +298,18 @@ module tdc_ctrl #(
         end else begin
             cal      <= state == CAL_SETUP || state == CAL_START || state == CAL_STOP
                      || state == CAL_WAIT;
-            en_start <= state == CAL_START || (armed && !burst);
-            en_stop  <= state == CAL_STOP || (armed && !burst);
+            en_start <= state == CAL_START || (armed && !busy_sync);
+            en_stop  <= state == CAL_STOP || (armed && !busy_sync);
         end
 
     // Reference count, hits, valid bits and status
     always_ff @(posedge clk_ref or negedge rst_n)
         if (!rst_n) begin
-            dc          <= '0;
-            hits        <= '0;
-            valid       <= '0;
-            done        <= 1'b0;
-            status      <= '0;
-            start_taken <= 1'b0;
+            dc     <= '0;
+            hits   <= '0;
+            valid  <= '0;
+            done   <= 1'b0;
+            status <= '0;
         end else begin
             if (state == CAL_WAIT && next_state == CAL_CLEAR) begin
                 dc        <= cal_strobe && dc_ok ? db[15:0] : 16'd0;
@@ -278,6 +319,7 @@ module tdc_ctrl #(
             if (armed && next_state == DRAIN) begin
                 valid       <= '0;
                 done        <= 1'b0;
+                status[4]   <= 1'b0;
                 status[2:1] <= '0;
             end
 
@@ -289,19 +331,20 @@ module tdc_ctrl #(
 
             if (decoding) begin
                 valid[index] <= accept;
-                if (hits[index] && !in_range && dc != 16'd0)
+                if (hits[index] && db[19])
+                    status[4] <= 1'b1;
+                else if (hits[index] && !in_range && dc != 16'd0)
                     status[1] <= 1'b1;
             end
 
             if (state == DECODE && next_state == CAL_SETUP)
                 done <= 1'b1;
 
-            // Flag a start that no armed gate could take
-            if (state == ARM && next_state != ARM)
-                start_taken <= 1'b0;
-            if (start_rise && (state == READY || state == DRAIN) && !start_taken)
-                start_taken <= 1'b1;
-            if (start_rise && !((state == READY || state == DRAIN) && !start_taken))
+            // Flag a refused start
+            // The flag takes priority over the reset at the start of the burst.
+            // A start refused during a burst reaches the synchroniser no earlier
+            // than the busy of that burst, so that reset never drops it.
+            if (refused_seen)
                 status[0] <= 1'b1;
             else if (armed && next_state == DRAIN)
                 status[0] <= 1'b0;

@@ -1,12 +1,32 @@
 * Hit steering
-.subckt tdc_steer go stop lapa lapb clear cal run s0 s1 s2 s3 vdd vss
+.subckt tdc_steer go stop lapa lapb clear halt cal busy run s0 s1 s2 s3 vdd vss
 xclearn clearn clear vdd vss steer_inv
 
-* start latch, cleared by clear, the fourth strobe or the calibration strobe
+* start latch, cleared by clear, halt, the fourth strobe or the calibration strobe
 xstart vdd go rstart runq runqn vdd vss steer_dff
+xkeep keep clear halt vdd vss steer_nor2
 xcals calsn cal sl0 vdd vss steer_nand2
-xrstart rstart clearn sl3n calsn vdd vss steer_nand3
+xrstart rstart keep sl3n calsn vdd vss steer_nand3
 xrun run runqn vdd vss steer_invx4
+
+* busy latch, set with the start latch and cleared only by clear
+xbusy vdd go clear busyq busyn vdd vss steer_dff
+xbusyo busy busyn vdd vss steer_inv
+
+* Delay the stop by ten ring stages, longer than the start takes to arm the
+* strobe latches, so that a stop just after the start is still accepted.
+xdelay1 stop sd1 vdd vss steer_delay
+xdelay2 sd1 sd2 vdd vss steer_delay
+xdelay3 sd2 sd3 vdd vss steer_delay
+xdelay4 sd3 sd4 vdd vss steer_delay
+xdelay5 sd4 sd5 vdd vss steer_delay
+xdelay6 sd5 sd6 vdd vss steer_delay
+xdelay7 sd6 sd7 vdd vss steer_delay
+xdelay8 sd7 sd8 vdd vss steer_delay
+xdelay9 sd8 sd9 vdd vss steer_delay
+xdelay10 sd9 sd10 vdd vss steer_delay
+xstopd stopd sd10 vdd vss steer_inv
+xstopc stopc stopd vdd vss steer_invx2
 
 * accept while running and out of hold-off
 xreadyn readyn runq hfn vdd vss steer_nand2
@@ -20,10 +40,10 @@ xa2 a2 sl1 ready vdd vss steer_nand2
 xd2 d2 sl2n a2 vdd vss steer_nand2
 xa3 a3 sl2 ready vdd vss steer_nand2
 xd3 d3 sl3n a3 vdd vss steer_nand2
-xsl0 d0 stop clear sl0 sl0n vdd vss steer_dff
-xsl1 d1 stop clear sl1 sl1n vdd vss steer_dff
-xsl2 d2 stop clear sl2 sl2n vdd vss steer_dff
-xsl3 d3 stop clear sl3 sl3n vdd vss steer_dff
+xsl0 d0 stopc clear sl0 sl0n vdd vss steer_dff
+xsl1 d1 stopc clear sl1 sl1n vdd vss steer_dff
+xsl2 d2 stopc clear sl2 sl2n vdd vss steer_dff
+xsl3 d3 stopc clear sl3 sl3n vdd vss steer_dff
 xs0 s0 sl0n vdd vss steer_invx4
 xs1 s1 sl1n vdd vss steer_invx4
 xs2 s2 sl2n vdd vss steer_invx4
@@ -32,7 +52,7 @@ xs3 s3 sl3n vdd vss steer_invx4
 * hold-off flag, set by an accepted stop
 xholdb holdb runq sl3n vdd vss steer_nand2
 xdhf dhf hfn holdb vdd vss steer_nand2
-xhf dhf stop rhf hf hfn vdd vss steer_dff
+xhf dhf stopc rhf hf hfn vdd vss steer_dff
 xrhf rhf clearn x4n y4n vdd vss steer_nand3
 xrc rc hf vdd vss steer_invx4
 
@@ -80,6 +100,19 @@ xqn qn q vdd vss steer_inv
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for equal edges
 .ends steer_inv
+
+.subckt steer_invx2 y a vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clocks the five stop flip-flops
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x for equal edges
+.ends steer_invx2
+
+* Ring-like delay stage: the ring's inverter and node load, so the delay keeps its
+* length in codes over the corners
+.subckt steer_delay a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the ring inverter
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the ring inverter
+cw y vss 6f
+.ends steer_delay
 
 .subckt steer_invx4 y a vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives a bank strobe tree or the ring enable

@@ -27,17 +27,18 @@ module tdc_ctrl_cosim (
     input  logic [95:64]   din2,
     input  logic [63:32]   din1,
     input  logic [31:0]    din0,
-    output logic [9:0]     dout
+    output logic [10:0]    dout
 );
 
     logic [219:0] din;
     logic [19:0]  result0, result1, result2, result3;
-    logic [3:0]   valid, status;
+    logic [3:0]   valid;
+    logic [4:0]   status;
     logic [15:0]  dc;
-    logic         cal, en_start, en_stop, clear, done, ready;
+    logic         cal, en_start, en_stop, clear, halt, done, ready;
 
     assign din = {din6, din5, din4, din3, din2, din1, din0};
-    assign dout = {valid, done, ready, clear, en_stop, en_start, cal};
+    assign dout = {valid, done, ready, halt, clear, en_stop, en_start, cal};
 
     tdc_ctrl #(
         .T_REF_PS(100000),
@@ -49,7 +50,7 @@ module tdc_ctrl_cosim (
         .clk_ref(din[0]),
         .rst_n(din[1]),
         .start_pin(din[2]),
-        .run(din[3]),
+        .busy(din[3]),
         .strobe(din[7:4]),
         .bank0(din[60:8]),
         .bank1(din[113:61]),
@@ -59,6 +60,7 @@ module tdc_ctrl_cosim (
         .en_start(en_start),
         .en_stop(en_stop),
         .clear(clear),
+        .halt(halt),
         .result0(result0),
         .result1(result1),
         .result2(result2),
@@ -69,6 +71,12 @@ module tdc_ctrl_cosim (
         .dc(dc),
         .status(status)
     );
+
+    // Report each state change
+    always @(dut.state) begin
+        $display("cosim: %0.1f ns state %s", $realtime, dut.state.name());
+        $fflush;
+    end
 
     // Record each decode
     int   phase [4];
@@ -86,7 +94,6 @@ module tdc_ctrl_cosim (
 
     // Report the reference count and the results
     logic cal_last = 1'b0;
-    logic done_last = 1'b0;
     logic [19:0] result [4];
 
     assign result[0] = result0;
@@ -94,23 +101,25 @@ module tdc_ctrl_cosim (
     assign result[2] = result2;
     assign result[3] = result3;
 
+    // Print the results in the time step where done rises, because the bench
+    // ends its transient on done and would never reach the next clock edge.
+    // The #0 lets the quotient updates of the same edge land first.
+    always @(posedge done) begin
+        #0;
+        $display("cosim: dc %0d", dc);
+        $display("cosim: status %b", status);
+        for (int i = 0; i < 4; i++)
+            $display("cosim: hit %0d strobe %0d valid %0d phase %0d lap %0d db %0d result_ps %0d",
+                     i, hit[i], valid[i], phase[i], lap[i], db[i], result[i]);
+        $fflush;
+    end
+
     always @(posedge din[0]) begin
-        if (cal_last && !cal)
+        if (cal_last && !cal) begin
             $display("cosim: cal dc %0d", dc);
-
-        if (!done_last && done) begin
-            $display("cosim: dc %0d", dc);
-            $display("cosim: status %b", status);
-            for (int i = 0; i < 4; i++)
-                $display("cosim: hit %0d strobe %0d valid %0d phase %0d lap %0d db %0d result_ps %0d",
-                         i, hit[i], valid[i], phase[i], lap[i], db[i], result[i]);
-        end
-
-        if ((cal_last && !cal) || (!done_last && done))
             $fflush;
-
-        cal_last  = cal;
-        done_last = done;
+        end
+        cal_last = cal;
     end
 
 endmodule

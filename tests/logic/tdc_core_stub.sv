@@ -8,7 +8,8 @@ module tdc_core_stub #(
     parameter int  TICK_A     = 45,
     parameter int  TICK_B     = 15,
     parameter int  SETTLE     = 24,
-    parameter int  HOLD_CODES = 100
+    parameter int  HOLD_CODES = 100,
+    parameter real ARM_NS     = 0.2
 ) (
     input  logic        clk_ref,
     input  logic        start_pin,
@@ -17,7 +18,8 @@ module tdc_core_stub #(
     input  logic        en_start,
     input  logic        en_stop,
     input  logic        clear,
-    output logic        run,
+    input  logic        halt,
+    output logic        busy,
     output logic [3:0]  strobe,
     output logic [52:0] bank0,
     output logic [52:0] bank1,
@@ -25,15 +27,19 @@ module tdc_core_stub #(
     output logic [52:0] bank3
 );
 
-    localparam int LAP = 62;
+    localparam int  LAP           = 62;
+    localparam real STOP_DELAY_NS = OFFSET * LSB_PS / 1000.0;
 
     // Knobs and records for the testbench
     int      code_adjust [4];
     int      bubble [4];
     int      cal_adjust;
+    realtime busy_hold;
+    realtime busy_release;
     int      captured_code [4];
     int      starts;
     int      pin_starts;
+    int      refused_starts;
     int      stops;
     int      seed;
     int      token;
@@ -41,29 +47,35 @@ module tdc_core_stub #(
     realtime hold_until;
 
     logic [52:0] bank [4];
+    logic        run;
     logic        start_low_seen, stop_low_seen;
     wire         start_source = cal ? clk_ref : start_pin;
     wire         stop_source  = cal ? clk_ref : stop_pin;
 
-    assign bank0 = bank[0];
-    assign bank1 = bank[1];
-    assign bank2 = bank[2];
-    assign bank3 = bank[3];
+    // Read each bank as zeros while its strobe is low, as the precharged units do
+    assign bank0 = strobe[0] ? bank[0] : '0;
+    assign bank1 = strobe[1] ? bank[1] : '0;
+    assign bank2 = strobe[2] ? bank[2] : '0;
+    assign bank3 = strobe[3] ? bank[3] : '0;
 
     initial begin
         for (int i = 0; i < 4; i++) begin
             code_adjust[i]   = 0;
             bubble[i]        = 0;
             captured_code[i] = 0;
-            bank[i]          = make_word(0, 0);
+            bank[i]          = '0;
         end
         cal_adjust     = 0;
+        busy_hold      = 0.0;
+        busy_release   = 0.0;
         starts         = 0;
         pin_starts     = 0;
+        refused_starts = 0;
         stops          = 0;
         seed           = 20240611;
         token          = 0;
         run            = 1'b0;
+        busy           = 1'b0;
         strobe         = 4'b0;
         ring_start     = 0.0;
         hold_until     = 0.0;
@@ -117,28 +129,43 @@ module tdc_core_stub #(
         if (!en_stop) stop_low_seen = 1'b0;
         else if (!stop_source) stop_low_seen = 1'b1;
 
-    // Start latch
+    // Start gate, start latch and busy latch
+    // Both latches set ARM_NS after the edge, so the logic samples busy low at
+    // the edge of an accepted start.
     always @(posedge start_source)
-        if (en_start && start_low_seen) begin
+        if (en_start && start_low_seen && !busy && !clear) begin
             starts = starts + 1;
             if (!cal)
                 pin_starts = pin_starts + 1;
-            if (!run && !clear) begin
-                run = 1'b1;
-                ring_start = $realtime;
+            ring_start = $realtime;
+            #(ARM_NS);
+            if (!clear) begin
+                busy = 1'b1;
+                run  = !halt;
             end
+        end else if (!cal) begin
+            refused_starts = refused_starts + 1;
         end
 
-    // Steering and capture
+    // Stop gate and stop delay
+    // The stop delay is OFFSET codes long, so a stop that leads the start by
+    // less than the stop delay less ARM_NS still finds the steering armed.
     always @(posedge stop_source)
         if (en_stop && stop_low_seen) begin
             stops = stops + 1;
-            if (run && !clear && token < 4 && $realtime >= hold_until) capture();
+            fork
+                steer();
+            join_none
         end
+
+    task automatic steer;
+        #(STOP_DELAY_NS);
+        if (run && !clear && token < 4 && $realtime >= hold_until) capture();
+    endtask
 
     task automatic capture;
         int code;
-        code = $rtoi(($realtime - ring_start) * 1000.0 / LSB_PS) + OFFSET + code_adjust[token];
+        code = $rtoi(($realtime - ring_start) * 1000.0 / LSB_PS) + code_adjust[token];
         if (cal)
             code = code + cal_adjust;
         captured_code[token] = code;
@@ -150,12 +177,34 @@ module tdc_core_stub #(
             run = 1'b0;
     endtask
 
+    // Halt stops the ring and leaves the strobes set
+    always @(posedge halt)
+        run = 1'b0;
+
     // Clear
+    // A busy_hold set by the testbench keeps busy set for that long after the
+    // next clear, as a busy latch that releases late.
     always @(posedge clear) begin
         run        = 1'b0;
         strobe     = 4'b0;
         token      = 0;
         hold_until = 0.0;
+        if (busy_hold > 0.0) begin
+            fork
+                release_busy();
+            join_none
+        end else begin
+            busy = 1'b0;
+        end
     end
+
+    task automatic release_busy;
+        realtime delay;
+        delay = busy_hold;
+        busy_hold = 0.0;
+        #(delay);
+        busy = 1'b0;
+        busy_release = $realtime;
+    endtask
 
 endmodule

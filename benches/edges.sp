@@ -1,0 +1,127 @@
+Edge arming of the start and stop paths
+.include $ROOT/spice/tdc_bank.spice
+.include $ROOT/benches/bank_load.spice
+.include $ROOT/spice/tdc_lapcnt.spice
+.include $ROOT/spice/tdc_core.spice
+.csparam supply = {vdd}
+* start pulse: rise, fall; stop pulse: rise, fall; second stop: rise
+.param start_rise=2n start_fall=8n start_again=12n
+.param stop_rise=30n stop_fall=31n stop_again=40n
+
+* supply through 1 ohm
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 1
+
+* pads through 50 ohm with 100 ps edges
+vstart start_src 0 pwl(0 0 {start_rise} 0 {start_rise+0.1n} {vdd} {start_fall} {vdd} {start_fall+0.1n} 0
++ {start_again} 0 {start_again+0.1n} {vdd} {start_again+3n} {vdd} {start_again+3.1n} 0)
+vstop stop_src 0 pwl(0 0 {stop_rise} 0 {stop_rise+0.1n} {vdd} {stop_fall} {vdd} {stop_fall+0.1n} 0
++ {stop_again} 0 {stop_again+0.1n} {vdd} {stop_again+1n} {vdd} {stop_again+1.1n} 0)
+vclk clk_src 0 0
+rstart start_src start 50
+rstop stop_src stop 50
+rclk clk_src clk_ref 50
+
+* logic levels: clear, then both gates armed
+vclear clear_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+vens ens_src 0 pwl(0 0 3n 0 3.1n {vdd})
+vcal cal_src 0 0
+vhalt halt_src 0 0
+rclear clear_src clear_i 50
+rens ens_src en_i 50
+rcal cal_src cal_i 50
+rhalt halt_src halt_i 50
+
+* core with bank 0 on transistors and the other three as loads
+xdut start stop clk_ref cal_i en_i en_i clear_i halt_i clk_o start_o busy_o s_o0 s_o1 s_o2 s_o3 s0 s1 s2 s3
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30
++ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
++ vdd 0 tdc_engine
+xbank0 s0
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30
++ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
++ b0_0 b0_1 b0_2 b0_3 b0_4 b0_5 b0_6 b0_7 b0_8 b0_9 b0_10 b0_11 b0_12 b0_13 b0_14 b0_15 b0_16 b0_17 b0_18 b0_19 b0_20 b0_21 b0_22 b0_23 b0_24 b0_25 b0_26
++ b0_27 b0_28 b0_29 b0_30 b0_31 b0_32 b0_33 b0_34 b0_35 b0_36 b0_37 b0_38 b0_39 b0_40 b0_41 b0_42 b0_43 b0_44 b0_45 b0_46 b0_47 b0_48 b0_49 b0_50 b0_51 b0_52
++ vdd 0 tdc_bank
+xbank1 s1
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30
++ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
++ vdd 0 tdc_bank_load
+xbank2 s2
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30
++ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
++ vdd 0 tdc_bank_load
+xbank3 s3
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30
++ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
++ vdd 0 tdc_bank_load
+
+* supply decoupling as in tdc_core
+xdecap0 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap1 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap2 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap3 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap4 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap5 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap6 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap7 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap8 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap9 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+.save v(busy_o) v(s_o0) v(s_o1) v(s_o2)
+.tran 10p 60n 0 100p
+
+.control
+set num_threads=1
+option klu
+let vhalf = supply / 2
+
+* start held high across the arming at 3 ns
+* Only the second start edge, at 12 ns, may start the ring.
+run
+meas tran tbusy when v(busy_o)=$&vhalf rise=1
+meas tran ts0 when v(s_o0)=$&vhalf rise=1
+let held_ok = (tbusy gt 12n) and (tbusy lt 15n) and (ts0 gt 30n)
+echo "held_start_ok = $&held_ok"
+set held = "$&held_ok"
+
+* stop high from 1 ns before to 3 ns after the start at 12 ns
+* That edge leads the start by more than the capture window, so the first strobe
+* must come from the stop at 40 ns.
+alterparam stop_rise = 11n
+alterparam stop_fall = 15n
+reset
+run
+meas tran ts0 when v(s_o0)=$&vhalf rise=1
+let around_ok = (ts0 gt 40n) and (ts0 lt 45n)
+echo "stop_around_start_ok = $&around_ok"
+set around = "$&around_ok"
+
+* stop 15 ns wide at 10 ns after the start, then a stop at 38 ns
+* Hits at 10 and 38 ns only: the hold-off ends while the wide stop is still high.
+alterparam stop_rise = 22n
+alterparam stop_fall = 37n
+alterparam stop_again = 50n
+reset
+run
+meas tran ts0 when v(s_o0)=$&vhalf rise=1
+meas tran ts1 when v(s_o1)=$&vhalf rise=1
+meas tran s2_max max v(s_o2) from=0 to=60n
+let wide_ok = (ts0 gt 22n) and (ts0 lt 26n) and (ts1 gt 50n) and (ts1 lt 54n) and (s2_max lt vhalf)
+echo "wide_stop_ok = $&wide_ok"
+
+let edges_ok = $held * $around * wide_ok
+echo "edges_ok = $&edges_ok"
+rusage all
+.endc
+.end
