@@ -3,6 +3,7 @@ Edge arming of the start and stop paths
 .include $ROOT/benches/bank_load.spice
 .include $ROOT/spice/tdc_lapcnt.spice
 .include $ROOT/spice/tdc_core.spice
+.include $ROOT/benches/core_bank0.spice
 .csparam supply = {vdd}
 * start pulse: rise, fall; stop pulse: rise, fall; second stop: rise
 .param start_rise=2n start_fall=8n start_again=12n
@@ -33,50 +34,10 @@ rcal cal_src cal_i 50
 rhalt halt_src halt_i 50
 
 * core with bank 0 on transistors and the other three as loads
-xdut start stop clk_ref cal_i en_i en_i clear_i halt_i clk_o start_o busy_o s_o0 s_o1 s_o2 s_o3 s0 s1 s2 s3
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
-+ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30
-+ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
-+ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
-+ vdd 0 tdc_engine
-xbank0 s0
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
-+ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30
-+ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
-+ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
+xdut start stop clk_ref cal_i en_i clear_i halt_i clk_o start_o busy_o s_o0 s_o1 s_o2 s_o3
 + b0_0 b0_1 b0_2 b0_3 b0_4 b0_5 b0_6 b0_7 b0_8 b0_9 b0_10 b0_11 b0_12 b0_13 b0_14 b0_15 b0_16 b0_17 b0_18 b0_19 b0_20 b0_21 b0_22 b0_23 b0_24 b0_25 b0_26
 + b0_27 b0_28 b0_29 b0_30 b0_31 b0_32 b0_33 b0_34 b0_35 b0_36 b0_37 b0_38 b0_39 b0_40 b0_41 b0_42 b0_43 b0_44 b0_45 b0_46 b0_47 b0_48 b0_49 b0_50 b0_51 b0_52
-+ vdd 0 tdc_bank
-xbank1 s1
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
-+ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30
-+ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
-+ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
-+ vdd 0 tdc_bank_load
-xbank2 s2
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
-+ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30
-+ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
-+ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
-+ vdd 0 tdc_bank_load
-xbank3 s3
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
-+ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30
-+ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
-+ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
-+ vdd 0 tdc_bank_load
-
-* supply decoupling as in tdc_core
-xdecap0 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap1 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap2 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap3 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap4 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap5 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap6 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap7 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap8 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap9 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
++ vdd 0 core_bank0
 
 .save v(busy_o) v(s_o0) v(s_o1) v(s_o2)
 .tran 10p 60n 0 100p

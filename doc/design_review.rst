@@ -21,8 +21,10 @@ the fix now in the design and the test or run that covers it. No limit was eased
        level-sensitive gate as a false edge (a late origin or a phantom hit).
      - Every path is armed by a level and fires only on a rising edge after a low seen while armed
        (``tdc_gate``); ready rises only while the synchronised start is low (``tdc_ctrl``).
-     - Icarus test ``tests/logic``: a start held high across the ready rise. Not run yet on transistors:
-       start held high across the arming, stop high around the start, a 15 ns wide stop at 10 ns.
+     - Icarus test ``tests/logic``: a start held high across the ready rise. ``edges`` bench on
+       transistors at every corner, row ``edge_arming``: a start held high across the arming, a stop high
+       from 1 ns before to 3 ns after the start, and a 15 ns wide stop at 10 ns with hits at 10 and 38 ns
+       only.
    * - R2
      - major
      - At 1.62 V the slow corner is ss_cold, and a hold-off of 124 codes plus arming at the old LSB ceiling
@@ -74,8 +76,9 @@ the fix now in the design and the test or run that covers it. No limit was eased
        22 to 60 CPU minutes at ff_cold.
      - The calibration strobe and bank 3's strobe clear the start latch; the next DC follows done; the run
        ends at done; every transient has an explicit maximum step and saves only measured nets.
-     - Not met yet: ``convert`` at tt takes about 75 CPU minutes (README run table), over the 15-minute
-       budget, so it runs outside CI (``make convert``); ff_cold has not run yet.
+     - ``convert`` at every corner in CI; its CPU time per corner is in the README's run table. It is
+       about 20 CPU minutes at tt and 30 at ff_cold, over the 15-minute budget of this row and the later
+       25-minute budget of R13.
    * - R10
      - major
      - Two ripple runs in series and an untallied CI reach several hundred core-minutes.
