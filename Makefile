@@ -6,7 +6,7 @@ CORNER ?= tt
 # A whole-macro run holds about 4 GB, so at most four run at once on a 24 GB machine.
 SIGNOFF_JOBS ?= 4
 
-GENERATED := benches/convert.sp benches/ripple.sp
+GENERATED := benches/convert.sp benches/ripple.sp benches/dnl.sp
 
 include mk/logic.mk
 
@@ -18,9 +18,10 @@ all: cosim
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
-# Regenerate the co-simulated benches
+# Regenerate the co-simulated benches and the dnl bench
 benches:
 	$(PYTHON) scripts/gen_benches.py
+	$(PYTHON) scripts/gen_dnl.py
 
 # Fail when a committed generated bench differs from its generator's output
 check-generated: benches

@@ -56,7 +56,10 @@ the fix now in the design and the test or run that covers it. No limit was eased
      - c is driven through a transmission gate from the node that drives t through an inverter, so both
        cross between 0.4 and 0.6 VDD; the ``dnl`` bench finds each polarity's decision offset by a strobe
        search.
-     - Not run yet: the single-unit strobe search at tt and the ``dnl`` bench under mismatch are pending.
+     - ``dnl`` bench at tt on the schematic, a strobe search of every unit behind its tap buffer for a
+       rising and a falling node: the crossings alternate by only 0.02 LSB, but fall decisions come 10.5 ps
+       after rise decisions without mismatch (DNL 0.17 LSB), and three mismatch samples give 0.49 to 0.71
+       LSB, so the row is missed and pending. The search at ss_cold is not run.
    * - R7
      - major
      - At the slow corners one count exceeds the 100 ps agreement limit, so a model whose bin edges drift a
@@ -169,5 +172,6 @@ cases that held.
      - minor
      - The t lines alternate 67.4 and 81.3 ps a stage at tt, a systematic 0.09 LSB against the 5 %
        rise-fall budget.
-     - The ``dnl`` bench finds whether the units' decisions alternate too.
-     - ``dnl`` at tt with 30 samples.
+     - The ``dnl`` bench finds whether the units' decisions alternate too. They do, by 0.13 to 0.18 LSB,
+       mostly from the unit's own rise and fall offsets rather than the lines.
+     - ``dnl`` at tt with 30 samples; the row is missed and pending.

@@ -41,7 +41,36 @@ when a committed copy differs from the generator's output.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (estimated wire loads, the ring not drawn yet). Each comes
+from `signoff sim` of the named bench at each corner on this repository, and the same decks run in
+`signoff run signoff/tdc.toml` in `.ci/run`, whose report is build/signoff/tdc. Corners: tt (1.8 V,
+27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C).
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| LSB, mean stage delay (ps) | at most 200; 80 at tt (stretch) | 74.3 | 111.0 | 113.5 | 55.0 | lsb |
+| ring starts with one edge | 1 | 1 | 1 | 1 | 1 | lsb |
+| ring, lines and counters, supply current (uA) | | 558 | 343 | 321 | 821 | lsb |
+| results returned for the four stops | 4 | 4 | 4 | 4 | 4 | convert |
+| interval error, 10, 38, 66 and 95 ns (ps) | within 600 | +45, +21, -3, +15 | +111, 0, 0, 0 | +91, -18, -14, -102 | +17, +30, -12, -8 | convert |
+| reference count DC (codes) | | 1344 | 900 | 882 | 1817 | convert |
+| supply power, start to fourth stop (uW) | at most 1500 at tt | 1201 | 689 | 637 | 1905 | convert |
+| interval error with 30 mV at 10 MHz on the supply (ps) | within 1000 at tt | +119, +393, +220, -60 | | | | ripple |
+| close stop merged, first capture intact | 1 | 1 | 1 | 1 | 1 | merge |
+| rearm after an accepted stop (ns), worst of two placements | at most 24.8 | 10.8 | 16.0 | 16.4 | 8.0 | merge |
+| stop 0.2 ns after the start accepted | 1 | 1 | 1 | 1 | 1 | early |
+| path offset (codes), N_OFFSET = 11 | | 11.49 | 11.44 | 12.09 | 11.74 | early |
+| mean decoded offset after N_OFFSET (LSB) | within 1 | -0.01 | -0.06 | +0.59 | +0.24 | early |
+| stop 0.5 ns ahead of the start ignored or below zero | 1 | 1 | 1 | 1 | 1 | early |
+| no false edge from a held start, a stop around the start or a wide stop | 1 | 1 | 1 | 1 | 1 | edges |
+| DNL under mismatch, 30 samples (LSB) | at most 0.5 at tt | 0.49, 0.71, 0.63 in 3 samples, missed | | | | dnl |
+
+The power limit is stated at 1.8 V and 27 C, so only tt is judged. The ripple start sits at 22 degrees
+of the supply sine, where the error over the four stops is largest (202 degrees gives the same size with
+the other sign). Rows that are not met or not built yet are listed with their reasons in signoff/pending,
+which CI prints: the DNL, the real-number model and its rows, the logic's own bench and flow, the ring
+layout and three of the four planted faults. The DNL figures come from `signoff sim --samples 3` of the
+dnl bench; CI runs the 30 samples of the row.
 
 ## Using it
 
@@ -71,4 +100,19 @@ Run one bench at one corner while you design, for example the merge and rearm be
 
 ## Run table
 
-RUN_TABLE
+The long runs below are `signoff sim` runs of this repository, one corner each on its own core, with
+the figures from ngspice's rusage at the end of each log (elapsed time of a single-threaded run, so
+about its CPU time).
+
+| Run | Time | Time points | Peak memory |
+|---|---|---|---|
+| convert at tt | 1233 s | 13,407 | 4.04 GB |
+| convert at ss_hot | 965 s | 10,479 | 4.04 GB |
+| convert at ss_cold | 1061 s | 11,438 | 4.04 GB |
+| convert at ff_cold | 1711 s | 17,497 | 4.04 GB |
+| ripple at tt | 1171 s | 13,419 | 4.04 GB |
+
+The convert run at ff_cold is over the plan's 25 CPU minutes. About 9 CPU minutes of each run at tt is
+each 100 ns of ring running (wake calibration and burst), at about 0.1 CPU s per time point.
+
+CI_TABLE
