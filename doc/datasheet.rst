@@ -88,8 +88,8 @@ Figures
 -------
 
 The measured figures, each with the bench and corner that made it, are in the README's results table.
-The plot below shows the LSB and the worst rearm time at each corner, from the schematic, in the
-``signoff run`` of ``.ci/run``. It is drawn by ``scripts/plot_results.py`` (``make plot``) from that run's
-``build/signoff/tdc/spec/values.csv``.
+The plot below shows the LSB, the worst rearm time and the largest of the four interval errors at each
+corner, from the schematic, in the ``signoff run`` of ``.ci/run``. It is drawn by
+``scripts/plot_results.py`` (``make plot``) from that run's ``build/signoff/tdc/spec/values.csv``.
 
 .. image:: corners.png

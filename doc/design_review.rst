@@ -58,8 +58,8 @@ the fix now in the design and the test or run that covers it. No limit was eased
        search.
      - ``dnl`` bench at tt on the schematic, a strobe search of every unit behind its tap buffer for a
        rising and a falling node: the crossings alternate by only 0.02 LSB, but fall decisions come 10.5 ps
-       after rise decisions without mismatch (DNL 0.17 LSB), and three mismatch samples give 0.49 to 0.71
-       LSB, so the row is missed and pending. The search at ss_cold is not run.
+       after rise decisions without mismatch (DNL 0.17 LSB), and the 30 mismatch samples in CI give 0.31 to
+       0.71 LSB, so the row is missed and pending. The search at ss_cold is not run.
    * - R7
      - major
      - At the slow corners one count exceeds the 100 ps agreement limit, so a model whose bin edges drift a

@@ -41,10 +41,11 @@ when a committed copy differs from the generator's output.
 
 ## Results
 
-Every figure below is from the schematic (estimated wire loads, the ring not drawn yet). Each comes
-from `signoff sim` of the named bench at each corner on this repository, and the same decks run in
-`signoff run signoff/tdc.toml` in `.ci/run`, whose report is build/signoff/tdc. Corners: tt (1.8 V,
-27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C).
+Every figure below is from the schematic (estimated wire loads, the ring not drawn yet), made by
+`signoff run signoff/tdc.toml` in the `.ci/run` of the run table below (report in build/signoff/tdc).
+The per-hit errors, DC, supply current, power and path offset are printed in that run's logs of each
+bench. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V,
+-40 C).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -63,14 +64,13 @@ from `signoff sim` of the named bench at each corner on this repository, and the
 | mean decoded offset after N_OFFSET (LSB) | within 1 | -0.01 | -0.06 | +0.59 | +0.24 | early |
 | stop 0.5 ns ahead of the start ignored or below zero | 1 | 1 | 1 | 1 | 1 | early |
 | no false edge from a held start, a stop around the start or a wide stop | 1 | 1 | 1 | 1 | 1 | edges |
-| DNL under mismatch, 30 samples (LSB) | at most 0.5 at tt | 0.49, 0.71, 0.63 in 3 samples, missed | | | | dnl |
+| DNL under mismatch, 30 samples (LSB) | at most 0.5 at tt | worst 0.707, 15 of 30 samples over 0.5, missed | | | | dnl |
 
 The power limit is stated at 1.8 V and 27 C, so only tt is judged. The ripple start sits at 22 degrees
 of the supply sine, where the error over the four stops is largest (202 degrees gives the same size with
 the other sign). Rows that are not met or not built yet are listed with their reasons in signoff/pending,
 which CI prints: the DNL, the real-number model and its rows, the logic's own bench and flow, the ring
-layout and three of the four planted faults. The DNL figures come from `signoff sim --samples 3` of the
-dnl bench; CI runs the 30 samples of the row.
+layout and three of the four planted faults. The 30 DNL samples range from 0.31 to 0.71 LSB.
 
 ## Using it
 
@@ -100,19 +100,23 @@ Run one bench at one corner while you design, for example the merge and rearm be
 
 ## Run table
 
-The long runs below are `signoff sim` runs of this repository, one corner each on its own core, with
-the figures from ngspice's rusage at the end of each log (elapsed time of a single-threaded run, so
-about its CPU time).
+The figures below are from one `.ci/run` on a fresh clone of commit bc3b958 with an empty HOME, on 8
+cores with at most four simulations at once (`SIGNOFF_JOBS`). The long runs' figures come from
+ngspice's rusage at the end of each log (elapsed time of a single-threaded run, so about its CPU time).
 
 | Run | Time | Time points | Peak memory |
 |---|---|---|---|
-| convert at tt | 1233 s | 13,407 | 4.04 GB |
-| convert at ss_hot | 965 s | 10,479 | 4.04 GB |
-| convert at ss_cold | 1061 s | 11,438 | 4.04 GB |
-| convert at ff_cold | 1711 s | 17,497 | 4.04 GB |
-| ripple at tt | 1171 s | 13,419 | 4.04 GB |
+| whole of .ci/run | 3492 s wall | | |
+| its spec check (every bench at its corners, 30 dnl samples) | 3028 s wall | | |
+| its faults check (merge at four corners with the planted fault) | 457 s wall | | |
+| convert at tt | 1067 s | 13,407 | 4.04 GB |
+| convert at ss_hot | 832 s | 10,479 | 4.04 GB |
+| convert at ss_cold | 904 s | 11,438 | 4.04 GB |
+| convert at ff_cold | 1504 s | 17,497 | 4.04 GB |
+| ripple at tt | 1290 s | 13,419 | 4.04 GB |
+| dnl, one sample at tt | 48 to 61 s | about 1,700 | 1.66 GB |
 
-The convert run at ff_cold is over the plan's 25 CPU minutes. About 9 CPU minutes of each run at tt is
-each 100 ns of ring running (wake calibration and burst), at about 0.1 CPU s per time point.
-
-CI_TABLE
+The 43 runs that end with rusage (convert, ripple, dnl, early and edges) add up to 160 CPU minutes; the
+lsb and merge runs and the fault's merge runs add about 40 more. The convert run at ff_cold is over the
+plan's 25 CPU minutes. About 9 CPU minutes of each run at tt is each 100 ns of ring running (wake
+calibration and burst), at about 0.1 CPU s per time point.
