@@ -57,8 +57,8 @@ the fix now in the design and the test or run that covers it. No limit was eased
        cross between 0.4 and 0.6 VDD; the ``dnl`` bench finds each polarity's decision offset by a strobe
        search.
      - ``dnl`` bench at tt on the schematic, a strobe search of every unit behind its tap buffer for a
-       rising and a falling node: the crossings alternate by only 0.02 LSB, but fall decisions come 10.5 ps
-       after rise decisions without mismatch (DNL 0.17 LSB), and the 30 mismatch samples in CI give 0.31 to
+       rising and a falling node: without mismatch (``signoff sim`` of the bench at tt) the crossings alternate
+       by only 0.02 LSB, but fall decisions come 10.5 ps after rise decisions (DNL 0.17 LSB), and the 30 mismatch samples in CI give 0.31 to
        0.71 LSB, so the row is missed and pending. The search at ss_cold is not run.
    * - R7
      - major
@@ -172,6 +172,7 @@ cases that held.
      - minor
      - The t lines alternate 67.4 and 81.3 ps a stage at tt, a systematic 0.09 LSB against the 5 %
        rise-fall budget.
-     - The ``dnl`` bench finds whether the units' decisions alternate too. They do, by 0.13 to 0.18 LSB,
-       mostly from the unit's own rise and fall offsets rather than the lines.
+     - The ``dnl`` bench finds whether the units' decisions alternate too. They do, by 0.13 to 0.18 LSB in
+       three mismatch samples (``signoff sim --samples 3``), from the unit's own rise and fall offsets
+       rather than the lines.
      - ``dnl`` at tt with 30 samples; the row is missed and pending.
