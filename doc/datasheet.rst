@@ -80,8 +80,8 @@ rises and the next DC is measured.
 
 A stop that leads the start by less than the stop delay less the start-to-armed time reaches an armed
 steering and is captured. It decodes below zero and is returned invalid with status bit 4. On the
-schematic (``signoff sim`` of the ``early`` bench at each corner) a stop 0.5 ns ahead of the start is
-ignored at tt and ff_cold and captured at code 0 at ss_hot and code 7 at ss_cold, both below
+schematic (the ``early`` bench in the ``signoff run`` of ``.ci/run``) a stop 0.5 ns ahead of the start
+is ignored at tt and ff_cold and captured at code 6 at ss_hot and code 7 at ss_cold, both below
 N_OFFSET, so such a stop never returns a valid result.
 
 Figures

@@ -57,9 +57,9 @@ the fix now in the design and the test or run that covers it. No limit was eased
        cross between 0.4 and 0.6 VDD; the ``dnl`` bench finds each polarity's decision offset by a strobe
        search.
      - ``dnl`` bench at tt on the schematic, a strobe search of every unit behind its tap buffer for a
-       rising and a falling node: without mismatch (``signoff sim`` of the bench at tt) the crossings alternate
-       by only 0.02 LSB, but fall decisions come 10.5 ps after rise decisions (DNL 0.17 LSB), and the 30 mismatch samples in CI give 0.31 to
-       0.71 LSB, so the row is missed and pending. The search at ss_cold is not run.
+       rising and a falling node: without mismatch (``signoff sim`` of the bench at tt) the crossings
+       alternate by only 0.02 LSB, but fall decisions come 10.5 ps after rise decisions (DNL 0.17 LSB),
+       and the 30 mismatch samples in CI give 0.31 to 0.71 LSB, so the row is missed and pending. The search at ss_cold is not run.
    * - R7
      - major
      - At the slow corners one count exceeds the 100 ps agreement limit, so a model whose bin edges drift a
@@ -80,8 +80,8 @@ the fix now in the design and the test or run that covers it. No limit was eased
      - The calibration strobe and bank 3's strobe clear the start latch; the next DC follows done; the run
        ends at done; every transient has an explicit maximum step and saves only measured nets.
      - ``convert`` at every corner in CI; its CPU time per corner is in the README's run table. It is
-       about 20 CPU minutes at tt and 30 at ff_cold, over the 15-minute budget of this row and the later
-       25-minute budget of R13.
+       about 20 CPU minutes at tt and 26.5 at ff_cold in CI, over the 15-minute budget of this row and the
+       later 25-minute budget of R13.
    * - R10
      - major
      - Two ripple runs in series and an untallied CI reach several hundred core-minutes.
@@ -124,8 +124,9 @@ cases that held.
    * - R14
      - major
      - In that run done never rose before 5 us, so no interval came back.
-     - The sequence was rebuilt around the busy latch and halt (R15, R17); the logic prints every state
-       change in the co-simulation.
+     - Done had risen, but the bench ended its transient on done while the co-simulation wrapper printed
+       its report only at the next clk_ref edge; the wrapper now prints in the time step where done rises,
+       and the logic prints every state change (doc/failures.rst).
      - ``convert`` returns four results (README results table).
    * - R15
      - major

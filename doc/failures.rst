@@ -29,8 +29,8 @@ Banks as loads in the lsb bench
 The lsb bench with four real banks (about 5,400 transistors) took 545 CPU s and 4.5 GB in a first
 trial. The ring only needs the banks as a load while they are not strobed, so the bench now loads
 every line with ``tdc_bank_load``, which holds each unit's input pair, bleeds and tail as the bank has them
-with the strobe low. The merge and early benches keep bank 0 on transistors and load the ring with three bank
-loads around ``tdc_engine``, for the same reason.
+with the strobe low. The merge, early and edges benches keep bank 0 on transistors and load the ring with
+three bank loads around ``tdc_engine`` (``benches/core_bank0.spice``), for the same reason.
 
 Merge bench measures
 --------------------
@@ -64,10 +64,10 @@ Run time of the whole macro
 ---------------------------
 
 With the SR latches of the units and the StrongARM lap units gone (about 1,600 transistors), KLU, a 5 ns
-maximum step and the run ending at done, the convert run at tt took 1453 CPU s and 4.04 GB for 13,457
-accepted time points (0.107 s each). About 9 CPU minutes of that is each 100 ns of ring running, so the
+maximum step and the run ending at done, a ``signoff sim`` of convert at tt, before device bypass,
+took 1453 CPU s and 4.04 GB for 13,457 accepted time points (0.107 s each). About 9 CPU minutes of that is each 100 ns of ring running, so the
 wake calibration and the burst together cost about 18 minutes. In copies of the lsb bench at tt with the
 default reltol (scratch runs, not kept), device bypass (``option bypass=1``) cut the run by 12 % with the
-LSB unchanged to 0.01 %; a truncation-error tolerance of 14 instead of 7
-moved the LSB by 10 % and broke the start-up check, and Gear integration was 13 % slower, so neither is
-used.
+LSB unchanged to 0.01 %, so the convert and ripple benches use it. A truncation-error tolerance of 14
+instead of 7 moved the LSB by 10 % and broke the start-up check, and Gear integration was 13 % slower,
+so neither is used.

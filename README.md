@@ -82,7 +82,7 @@ signoff/pending.
 
 The main job converts four stops (10, 38, 66 and 95 ns after the start, 100 ns reference window) with
 the whole macro on transistors and the logic in co-simulation, and prints DB, DC, the four results and
-their errors, and the supply power. It takes about 25 CPU minutes and 4 GB at tt, and leaves its log in
+their errors, and the supply power. It takes about 20 CPU minutes and 4 GB at tt, and leaves its log in
 build/convert_tt:
 
     make convert
@@ -100,23 +100,23 @@ Run one bench at one corner while you design, for example the merge and rearm be
 
 ## Run table
 
-The figures below are from one `.ci/run` on a fresh clone of commit bc3b958 with an empty HOME, on 8
+The figures below are from one `.ci/run` on a fresh clone of commit 890838c with an empty HOME, on 8
 cores with at most four simulations at once (`SIGNOFF_JOBS`). The long runs' figures come from
 ngspice's rusage at the end of each log (elapsed time of a single-threaded run, so about its CPU time).
 
 | Run | Time | Time points | Peak memory |
 |---|---|---|---|
-| whole of .ci/run | 3492 s wall | | |
+| whole of .ci/run | 3543 s wall, 208.5 CPU minutes of all runs (printed by CI) | | |
 | its spec check (every bench at its corners, 30 dnl samples) | 3028 s wall | | |
-| its faults check (merge at four corners with the planted fault) | 457 s wall | | |
-| convert at tt | 1067 s | 13,407 | 4.04 GB |
-| convert at ss_hot | 832 s | 10,479 | 4.04 GB |
-| convert at ss_cold | 904 s | 11,438 | 4.04 GB |
-| convert at ff_cold | 1504 s | 17,497 | 4.04 GB |
-| ripple at tt | 1290 s | 13,419 | 4.04 GB |
+| its faults check (merge at four corners with the planted fault) | 508 s wall | | |
+| convert at tt | 1190 s | 13,407 | 4.04 GB |
+| convert at ss_hot | 928 s | 10,479 | 4.04 GB |
+| convert at ss_cold | 1009 s | 11,438 | 4.04 GB |
+| convert at ff_cold | 1591 s | 17,497 | 4.04 GB |
+| ripple at tt | 1205 s | 13,419 | 4.04 GB |
 | dnl, one sample at tt | 48 to 61 s | about 1,700 | 1.66 GB |
 
-The 43 runs that end with rusage (convert, ripple, dnl, early and edges) add up to 160 CPU minutes; the
-lsb and merge runs and the fault's merge runs add about 40 more. The convert run at ff_cold is over the
+The 43 runs that end with rusage (convert, ripple, dnl, early and edges) add up to 160 CPU minutes, and
+the lsb, merge and fault runs make up most of the rest of the 208.5. The convert run at ff_cold is over the
 plan's 25 CPU minutes. About 9 CPU minutes of each run at tt is each 100 ns of ring running (wake
 calibration and burst), at about 0.1 CPU s per time point.
