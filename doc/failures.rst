@@ -71,3 +71,15 @@ default reltol (scratch runs, not kept), device bypass (``option bypass=1``) cut
 LSB unchanged to 0.01 %, so the convert and ripple benches use it. A truncation-error tolerance of 14
 instead of 7 moved the LSB by 10 % and broke the start-up check, and Gear integration was 13 % slower,
 so neither is used.
+
+Looser truncation error in the co-simulated benches
+---------------------------------------------------
+
+ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an XSPICE A device, so the convert
+and ripple benches integrate the ring more tightly than the lsb bench does. Restoring 7 with
+``set xtrtol=7`` (``signoff sim`` of convert in scratch copies of the deck, not kept) halved the time
+points at tt (6,798 against 13,407) but moved DC from 1344 to 1314 codes at tt and from 1817 to 1786 at
+ff_cold, and the interval errors grew with the interval: +46, +204, +286 and +358 ps at tt, +22, -38,
+-155 and -319 ps at ff_cold, against +45, +21, -3, +15 and +17, +30, -12, -8 with trtol 1. The ring's
+time steps then depend on what else switches, so calibration and burst see different numerical delays
+and the ratio no longer cancels them. trtol stays at 1.
