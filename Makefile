@@ -32,10 +32,7 @@ test-python: deps
 
 # Every configuration in signoff/, whole
 signoff: all
-	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	    echo "signoff run $$config"; \
-	    $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
-	done
+	SIGNOFF=$(SIGNOFF) SIGNOFF_JOBS=$(SIGNOFF_JOBS) bash scripts/signoff_all.sh
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -81,6 +81,8 @@ let lead_stop = tstart - 0.05n - 0.5n
 set lap_lsb = "$&lsb"
 alterparam tstop = $&lead_stop
 reset
+* reset brings back the default solver
+option klu
 run
 let lsb = $lap_lsb
 meas tran s0_lead find v(s_o0) at=23n

@@ -62,6 +62,8 @@ set held = "$&held_ok"
 alterparam stop_rise = 11n
 alterparam stop_fall = 15n
 reset
+* reset brings back the default solver
+option klu
 run
 meas tran ts0 when v(s_o0)=$&vhalf rise=1
 let around_ok = (ts0 gt 40n) and (ts0 lt 45n)
@@ -74,6 +76,8 @@ alterparam stop_rise = 22n
 alterparam stop_fall = 37n
 alterparam stop_again = 50n
 reset
+* reset brings back the default solver
+option klu
 run
 meas tran ts0 when v(s_o0)=$&vhalf rise=1
 meas tran ts1 when v(s_o1)=$&vhalf rise=1

@@ -177,6 +177,7 @@ let start_ok = (wrong_toggles eq 0) and (abs(adjacent/lap - 1) lt 0.1)
 echo "lsb_ps = $&lsb_ps"
 echo "start_ok = $&start_ok"
 echo "idd_ua = $&idd_ua"
+rusage all
 .endc
 
 .end

@@ -48,6 +48,7 @@ xdut start stop clk_ref cal_i en_i clear_i halt_i clk_o start_o busy_o s_o0 s_o1
 
 .control
 set num_threads=1
+option klu
 let vhalf = supply / 2
 let placement = 0
 while placement lt 2
@@ -59,6 +60,8 @@ while placement lt 2
     let tnext = tick - (tsteer - tpad) + 5p - 0.05n
     alterparam tfirst = $&tnext
     reset
+    * reset brings back the default solver
+    option klu
   end
   run
 
@@ -93,5 +96,6 @@ while placement lt 2
   echo "bank0_bits_changed = $&changed"
   let placement = placement + 1
 end
+rusage all
 .endc
 .end
