@@ -10,9 +10,17 @@ GENERATED := benches/convert.sp benches/ripple.sp benches/dnl.sp
 
 include mk/logic.mk
 
-.PHONY: all deps benches check-generated test test-python signoff convert plot sim clean
+.PHONY: all deps layout ring-picture benches check-generated test test-python signoff convert plot sim clean
 
-all: cosim
+all: cosim layout
+
+# Draw the ring; signoff reads the GDS for DRC, LVS and extraction
+layout:
+	$(PYTHON) layout/ring.py --out build/layout/tdc_ring.gds
+
+# Redraw doc/ring_layout.png with the GDS
+ring-picture:
+	$(PYTHON) layout/ring.py --out build/layout/tdc_ring.gds --png doc/ring_layout.png
 
 # Install the Python packages that the measurements and tests import
 deps:

@@ -1,4 +1,5 @@
 * Ring oscillator with tap buffers
+* Every width is repeated at the top of layout/ring.py, which draws this cell: change both.
 
 .subckt tdc_ring en
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
@@ -8,14 +9,14 @@
 * stage 0, the NAND2 of en and n30
 * n30 drives the transistor next to the output and en the bottom one, because en
 * is static while the ring runs.
-xs0n1 n0 n30 s0mid vss sky130_fd_pr__nfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96 $ stack of two, delay matched to an inverter
-xs0n2 s0mid en vss vss sky130_fd_pr__nfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96 $ stack of two, delay matched to an inverter
-xs0p1 n0 n30 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76 $ drives the extra drain load of n0
+xs0n1 n0 n30 s0mid vss sky130_fd_pr__nfet_01v8 w=0.83 l=0.15 ad=0.2407 as=0.2407 pd=2.24 ps=2.24 $ stack of two, delay matched to an inverter
+xs0n2 s0mid en vss vss sky130_fd_pr__nfet_01v8 w=0.83 l=0.15 ad=0.2407 as=0.2407 pd=2.24 ps=2.24 $ stack of two, delay matched to an inverter
+xs0p1 n0 n30 vdd vdd sky130_fd_pr__pfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2 $ drives the extra drain load of n0
 xs0p2 n0 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds n0 high at rest
 
 * stage 1
-xs1n n1 n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ring node load
-xs1p n1 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ offsets the slower fall of n0
+xs1n n1 n0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the drawn ring wire, as ring_inv
+xs1p n1 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ offsets the slower fall of n0
 
 * stages 2 to 29
 xs2 n1 n2 vdd vss ring_inv
@@ -48,8 +49,8 @@ xs28 n27 n28 vdd vss ring_inv
 xs29 n28 n29 vdd vss ring_inv
 
 * stage 30
-xs30n n30 n29 vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ drives the NAND input load on n30
-xs30p n30 n29 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ drives the NAND input load on n30
+xs30n n30 n29 vss vss sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66 $ drives the NAND input load on n30
+xs30p n30 n29 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives the NAND input load on n30
 
 * tap buffers
 xb0 n0 t0 c0 y0 vdd vss ring_tap
@@ -90,8 +91,8 @@ xlapb y15 lapb vdd vss ring_lap_driver
 .ends tdc_ring
 
 .subckt ring_inv a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ring node load
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rise matched to fall at tt
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the drawn ring wire and the tap buffer, LSB 74 ps extracted at tt
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ rise matched to fall at tt
 .ends ring_inv
 
 * t through an inverter and c through a transmission gate from the same node x,
@@ -105,10 +106,6 @@ xgn c vdd x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 xgp c vss x vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ c line delay matched to the t line
 xyn y x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, same lap pick-off load on every tap
 xyp y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, same lap pick-off load on every tap
-
-* estimated wire loads, to be replaced by extraction
-cwn n vss 2f
-cwx x vss 1f
 .ends ring_tap
 
 .subckt ring_lap_driver y lap vdd vss
