@@ -84,6 +84,69 @@ schematic (the ``early`` bench in the ``signoff run`` of ``.ci/run``) a stop 0.5
 is ignored at tt and ff_cold and captured at code 6 at ss_hot and code 7 at ss_cold, both below
 N_OFFSET, so such a stop never returns a valid result.
 
+Ring layout
+-----------
+
+The ring cell ``tdc_ring`` is drawn by ``layout/ring.py`` with gdstk. ``make layout`` writes
+``build/layout/tdc_ring.gds``, and ``make ring-picture`` also redraws the picture below. Every transistor
+width is a named value at the top of the script, taken from ``spice/tdc_ring.spice``, and the rows grow
+with the largest device, so a new width is one edit in each of the two files.
+
+The cell is 178.2 um wide and 10.33 um high. It holds two rows that share the vss rail at y = 0, with a
+vdd rail 4.59 um above and one 4.59 um below it. Row A, the upper row, holds stages 0 to 15 from left to
+right. Row B is turned by 180 degrees and holds stages 16 to 30 from right to left, shifted by one unit
+pitch against row A. Each stage sits in an 11 um slot with its tap buffer beside it: the ring inverter
+(the NAND2 in stage 0), the input inverter, the t inverter, the lap pick-off inverter and the pass gate
+for the c line. The lap drivers sit at the right end of row B, below stage 15. Each row ends in one
+shorted NMOS and one shorted PMOS at both ends. The n-well of each row is tied by a continuous n-tap
+under its vdd rail and the substrate by the p-tap under the vss rail, and a met2 strap at the right end
+joins the two vdd rails.
+
+Every ring wire, the turn from stage 15 to stage 16 and the wrap from stage 30 to stage 0 included, is
+10.485 um of met2 between the via stacks of its driver and its load. The script bends the turn and the
+wrap to that length and refuses to write a layout whose ring wires differ.
+
+The taps leave the bottom edge on met3 lines 0.4 um wide, which run from the upper vdd rail to the
+bottom edge, so every line has the same length. The bank unit pitch is 5.5 um. Unit i spans x = 5.5 i to
+5.5 (i + 1) um from the left edge of the cell, with its t line at 1.375 um and its c line at 4.125 um
+into the unit. Unit 2j carries stage j (j = 0 to 15) and unit 2j + 1 carries stage 30 - j (j = 0 to 14),
+so from the left the units carry stages 0, 30, 1, 29, 2, 28 and so on up to 14, 16, 15. The bank must
+place its units in the same order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - t0 to t30, c0 to c30
+     - met3
+     - bottom edge, one unit each as above
+   * - lapa, lapb
+     - met3
+     - bottom edge, at x = 174.0 um and x = 172.0 um
+   * - en
+     - met2
+     - left edge, 3.64 um above the vss rail
+   * - vdd, vss
+     - met1
+     - rails across the whole cell
+
+.. image:: ring_layout.png
+
+The extracted ring (``signoff run signoff/ring.toml``, Magic with capacitance only) passes Magic's DRC,
+the kit's KLayout deck and netgen's LVS. Its wiring capacitance comes to 441.5 fF. Each ring node
+carries about 2.74 fF of wire (2.56 fF on the turn, 3.03 fF on the NAND output), each t line 2.6 fF and
+each c line 2.8 fF inside the cell, before the lines to the banks. These node figures add up the
+capacitors of that run's extracted netlist, ``build/signoff/ring/netlists/tdc_ring.spice``. On the
+extracted ring the LSB at tt is 73.9 ps (``signoff sim signoff/tdc.toml lsb --corner tt``, 689 uA of
+supply current for the ring, the lines and the counters) against a budget of 70 to 78 ps. The ring row
+of ``signoff/ring.toml``, whose bench (``benches/ring_lsb.sp``) applies the same loads with the supply
+on from the start, gives 73.87 ps in the same run as the DRC and LVS results above.
+
+The same lsb command at the other corners gives 109.8 ps and 410 uA at ss_cold and 54.4 ps and 1020 uA
+at ff_cold on the extracted ring, which starts with one circulating edge at all three corners.
+
 Figures
 -------
 

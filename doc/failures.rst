@@ -71,3 +71,19 @@ default reltol (scratch runs, not kept), device bypass (``option bypass=1``) cut
 LSB unchanged to 0.01 %, so the convert and ripple benches use it. A truncation-error tolerance of 14
 instead of 7 moved the LSB by 10 % and broke the start-up check, and Gear integration was 13 % slower,
 so neither is used.
+
+Extracted ring slower than its budget
+-------------------------------------
+
+The first drawn ring gave an LSB of 86.6 ps at tt on its extraction (``signoff sim signoff/ring.toml
+ring --corner tt``, and 86.7 ps from the lsb bench of ``signoff/tdc.toml``), against the budget of 70 to
+78 ps and 74.3 ps on the schematic. Each ring node carried 3.0 fF of wire instead of the 2 fF estimated,
+and much of it was coupling to nets that switch the other way (the c line and the x node of the same
+stage, the next t line and the neighbouring ring nodes), which loads a stage about twice its value. The
+met2 ring track ran straight over the met1 x bus, and the pass gate's met2 jog ran 0.5 um beside it. The
+ring track was moved 0.5 um below the gate row, clear of the x bus, and the jogs 0.4 um further up,
+which brought a ring node down to 2.74 fF. The ring inverters of every stage (the NAND2 of stage 0 and
+stages 1 and 30 in proportion) were widened by 20 % in ``layout/ring.py`` and in
+``spice/tdc_ring.spice`` alike. The extracted ring now gives 73.9 ps at tt, and the supply current of
+the lsb bench rose from 558 uA on the schematic ring to 689 uA, so the power row at tt must be judged
+again on a convert run of the extracted ring.

@@ -39,6 +39,11 @@ The co-simulated benches (benches/convert.sp, benches/ripple.sp) are written by 
 because d_cosim needs one bridge line for each of the 220 logic inputs, and `make check-generated` fails
 when a committed copy differs from the generator's output.
 
+The ring is drawn: layout/ring.py writes build/layout/tdc_ring.gds (`make layout`, part of `make all`).
+signoff/ring.toml holds it to DRC, LVS and extraction with its own LSB row, and every bench of
+signoff/tdc.toml simulates its extraction. Its size, tap order and extracted figures are in the
+datasheet's section Ring layout.
+
 ## Results
 
 Every figure below is from the schematic (estimated wire loads, the ring not drawn yet), made by
@@ -69,8 +74,8 @@ bench. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C
 The power limit is stated at 1.8 V and 27 C, so only tt is judged. The ripple start sits at 22 degrees
 of the supply sine, where the error over the four stops is largest (202 degrees gives the same size with
 the other sign). Rows that are not met or not built yet are listed with their reasons in signoff/pending,
-which CI prints: the DNL, the real-number model and its rows, the logic's own bench and flow, the ring
-layout and three of the four planted faults. The 30 DNL samples range from 0.31 to 0.71 LSB.
+which CI prints: the DNL, the real-number model and its rows, the logic's own bench and flow, and two of the
+four planted faults. The 30 DNL samples range from 0.31 to 0.71 LSB.
 
 ## Using it
 
