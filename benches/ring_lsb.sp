@@ -145,6 +145,7 @@ let idd_ua = -supply_current*1e6
 
 echo "lsb_ps = $&lsb_ps"
 echo "idd_ua = $&idd_ua"
+rusage all
 .endc
 
 .end

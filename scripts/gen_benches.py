@@ -20,7 +20,9 @@ RESET_RELEASE_NS = 120
 FIRST_START_NS = 1420
 END_NS = 5000
 # Long steps where only clk_ref moves; the ring limits its own steps by truncation error.
-MAX_STEP_NS = 5
+# The ripple bench keeps 20 points in each period of its supply sine.
+MAX_STEP_NS = 20
+RIPPLE_MAX_STEP_NS = 5
 RIPPLE_HZ = 10e6
 RIPPLE_PEAK_V = 0.015
 
@@ -61,7 +63,7 @@ def worst_ripple_phase():
     return max(range(360), key=lambda degrees: worst(math.radians(degrees)))
 
 
-def deck(title, supply, start_ns):
+def deck(title, supply, start_ns, max_step_ns=MAX_STEP_NS):
     start_line, stop_line = pads(start_ns)
     outputs = ["clk_o", "start_o", "busy_o", *[f"s_o{bank}" for bank in range(BANKS)], *data_nets()]
     core = ["xdut", "start", "stop", "clk_ref", "cal_i", "en_start_i", "en_stop_i", "clear_i", "halt_i",
@@ -107,7 +109,7 @@ def deck(title, supply, start_ns):
             *[f"r{net} {net}_l {net}_i 50" for net in controls],
             "cdone done_a 0 1f",
             "",
-            f".tran 20p {END_NS}n 0 {MAX_STEP_NS}n",
+            f".tran 20p {END_NS}n 0 {max_step_ns}n",
             "",
             ".control",
             "set num_threads=1",
@@ -149,7 +151,7 @@ def main():
     supply = f"sin({{vdd}} {RIPPLE_PEAK_V * 1e3:g}m {RIPPLE_HZ / 1e6:g}meg)"
     (root / "benches" / "ripple.sp").write_text(
         deck(f"Whole converter with 30 mV peak-to-peak at 10 MHz on the supply, start at {phase} degrees",
-             supply, round(start_ns, 1)))
+             supply, round(start_ns, 1), RIPPLE_MAX_STEP_NS))
     print(f"wrote benches/convert.sp and benches/ripple.sp (ripple start at {phase} degrees, {start_ns:.1f} ns)")
 
 
