@@ -72,7 +72,9 @@ the fix now in the design and the test or run that covers it. No limit was eased
      - A drawn ring listed only in the models configuration gets no DRC, LVS or extraction, so the layout
        fault has nothing to fail.
      - ``signoff/ring.toml`` of kind analog holds ``tdc_ring`` to DRC, LVS and extraction.
-     - Not built yet: the layout is pending.
+     - ``signoff run signoff/ring.toml`` in CI: Magic DRC, the KLayout deck, netgen LVS and extraction of
+       the drawn ring, with the row ``ring_lsb`` on the extracted ring alone, and the layout fault
+       ``tests/faults/ring_lap_via.patch`` (a missing via2 on the lapb pick-off), caught by LVS.
    * - R9
      - critical
      - A ring left running until clock edges and a DC measured during the divide make a convert run take
@@ -117,7 +119,7 @@ cases that held.
    * - R13
      - critical
      - The first whole convert run at tt took 75 CPU minutes and 5.1 GB, so four corners cannot run in CI.
-     - KLU, the burst within two reference periods of ready, the run ending at done, a 5 ns maximum step
+     - KLU, the burst within two reference periods of ready, the run ending at done, a 20 ns maximum step
        where only clk_ref moves, and no idle transistors: the units lost their SR latches and the lap bits
        are static latches (``tdc_lapbit``), about 1,600 of the core's 6,000 transistors.
      - ``convert`` at every corner in CI, each log ending with ngspice's rusage; the README's run table.
