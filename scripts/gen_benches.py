@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the co-simulated benches of the whole converter: benches/convert.sp and benches/ripple.sp.
+"""Writes the co-simulated benches of the whole converter: benches/convert.sp, benches/ripple.sp and benches/timeout.sp.
 
 They are generated because d_cosim needs one adc_bridge line for each of the 220 logic inputs.
 """
@@ -13,6 +13,8 @@ root = pathlib.Path(__file__).resolve().parent.parent
 BANKS = 4
 BANK_BITS = 53
 STOPS_NS = (10, 38, 66, 95)
+# Two stops leave the token short of bank 3, so the burst ends at the range timeout.
+TIMEOUT_STOPS_NS = (10, 38)
 CLOCK_NS = 100
 RESET_RELEASE_NS = 120
 # The logic raises ready about 13 clock periods after the reset release; the start
@@ -23,6 +25,7 @@ END_NS = 5000
 MAX_STEP_NS = 5
 RIPPLE_HZ = 10e6
 RIPPLE_PEAK_V = 0.015
+ORDINALS = ("first", "second", "third", "fourth")
 
 
 def data_nets():
@@ -41,10 +44,10 @@ def pulse_points(at, width):
     return [f"{at:g}n", "0", f"{at + 0.1:g}n", "{vdd}", f"{at + width:g}n", "{vdd}", f"{at + width + 0.1:g}n", "0"]
 
 
-def pads(start_ns):
+def pads(start_ns, stops_ns):
     start = ["0", "0", *pulse_points(start_ns, 5)]
     stop = ["0", "0"]
-    for offset in STOPS_NS:
+    for offset in stops_ns:
         stop += pulse_points(start_ns + offset, 1)
     return (wrap(["vstart", "start_src", "0", "pwl(", *start, ")"]),
             wrap(["vstop", "stop_src", "0", "pwl(", *stop, ")"]))
@@ -61,8 +64,8 @@ def worst_ripple_phase():
     return max(range(360), key=lambda degrees: worst(math.radians(degrees)))
 
 
-def deck(title, supply, start_ns):
-    start_line, stop_line = pads(start_ns)
+def deck(title, supply, start_ns, stops_ns=STOPS_NS):
+    start_line, stop_line = pads(start_ns, stops_ns)
     outputs = ["clk_o", "start_o", "busy_o", *[f"s_o{bank}" for bank in range(BANKS)], *data_nets()]
     core = ["xdut", "start", "stop", "clk_ref", "cal_i", "en_start_i", "en_stop_i", "clear_i", "halt_i",
             *outputs, "vdd", "0", "tdc_core"]
@@ -122,12 +125,12 @@ def deck(title, supply, start_ns):
             "* stimulus times at the sources",
             "meas tran tstart0 when v(start_src)=$&vhalf rise=1",
             "echo \"stimulus start 0 $&tstart0\""]
-    for hit in range(len(STOPS_NS)):
+    for hit in range(len(stops_ns)):
         text += [f"meas tran tstop0_{hit} when v(stop_src)=$&vhalf rise={hit + 1}",
                  f"echo \"stimulus stop 0 {hit} $&tstop0_{hit}\""]
     text += ["",
-             "* supply power from the start to the fourth stop",
-             "meas tran supply_current avg i(vsup) from=$&tstart0 to=$&tstop0_3",
+             f"* supply power from the start to the {ORDINALS[len(stops_ns) - 1]} stop",
+             f"meas tran supply_current avg i(vsup) from=$&tstart0 to=$&tstop0_{len(stops_ns) - 1}",
              "let power = -supply_current * 2 * vhalf * 1e6",
              "echo \"power_uw = $&power\"",
              "let points = length(time)",
@@ -150,7 +153,13 @@ def main():
     (root / "benches" / "ripple.sp").write_text(
         deck(f"Whole converter with 30 mV peak-to-peak at 10 MHz on the supply, start at {phase} degrees",
              supply, round(start_ns, 1)))
-    print(f"wrote benches/convert.sp and benches/ripple.sp (ripple start at {phase} degrees, {start_ns:.1f} ns)")
+
+    # Write the burst that ends at the range timeout, with the convert bench's start
+    (root / "benches" / "timeout.sp").write_text(
+        deck("Whole converter with two stops, burst ended by the range timeout", "{vdd}", FIRST_START_NS,
+             TIMEOUT_STOPS_NS))
+    print(f"wrote benches/convert.sp, benches/ripple.sp (ripple start at {phase} degrees, {start_ns:.1f} ns)"
+          " and benches/timeout.sp")
 
 
 if __name__ == "__main__":
