@@ -6,11 +6,11 @@ CORNER ?= tt
 # A whole-macro run holds about 4 GB, so at most four run at once on a 24 GB machine.
 SIGNOFF_JOBS ?= 4
 
-GENERATED := benches/convert.sp benches/ripple.sp benches/dnl.sp
+GENERATED := benches/convert.sp benches/ripple.sp benches/timeout.sp benches/dnl.sp
 
 include mk/logic.mk
 
-.PHONY: all deps benches check-generated test test-python signoff convert plot sim clean
+.PHONY: all deps benches check-generated test test-python signoff convert plot sim crossings clean
 
 all: cosim
 
@@ -44,6 +44,28 @@ test: deps check-generated test-python test-logic signoff
 # Main job: the whole macro converting four stops at one corner, on transistors
 convert: all
 	$(SIGNOFF) sim signoff/tdc.toml convert --corner $(CORNER) --out build/convert_$(CORNER)
+
+# Crossings and corner cases outside CI: the shortest benches at the crossings of the
+# specification's ranges, then each case bench at its rows' corners. Two runs at once, since the
+# timeout bench is a whole-macro run of about 4 GB.
+CROSSINGS := crossings/crossings.toml
+CROSSING_CORNERS := ff_hot_low,ff_hot_high,sf,fs,tt_passives_low,tt_passives_high
+CROSSING_BENCHES := lsb early merge edges
+CASE_BENCHES := timeout holdoff_step hold restart
+CROSSINGS_JOBS ?= 2
+CROSSINGS_OUT ?= build/crossings
+
+crossings: all
+	@rm -rf $(CROSSINGS_OUT); mkdir -p $(CROSSINGS_OUT); status=0; \
+	$(SIGNOFF) sim $(CROSSINGS) $(CASE_BENCHES) -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)/cases \
+	    > $(CROSSINGS_OUT)/cases.log 2>&1 || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSINGS_JOBS) \
+	    --out $(CROSSINGS_OUT)/corners > $(CROSSINGS_OUT)/corners.log 2>&1 || status=1; \
+	cat $(CROSSINGS_OUT)/cases/spec/table.md $(CROSSINGS_OUT)/corners/spec/table.md > $(CROSSINGS_OUT)/summary.md \
+	    || status=1; \
+	cat $(CROSSINGS_OUT)/summary.md; \
+	echo "logs: $(CROSSINGS_OUT)/cases.log $(CROSSINGS_OUT)/corners.log"; \
+	exit $$status
 
 # Redraw doc/corners.png from the last signoff run
 plot: deps
