@@ -43,7 +43,11 @@ the fix now in the design and the test or run that covers it. No limit was eased
      - A stop just at the end of the hold-off moves the token without a strobe, or strobes without moving it.
      - The strobe flip-flop alone decides; the token is decoded from the strobe flip-flops, and the valid
        bit follows the strobe.
-     - Not run yet: a second stop stepped across the hold-off end in 2 ps steps at ss_cold.
+     - ``holdoff_step`` bench at ss_cold, outside CI (``make crossings``, row ``holdoff_step`` of
+       ``crossings/crossings.toml``): the second stop stepped in 11 steps of 2 ps across the first one
+       accepted, with strobe latches, bank strobes and the strobes the logic reads equal at every step.
+       The run also showed that a rejected stop at the end of the hold-off sets the hold-off flag again,
+       which is left open (``doc/failures.rst``, ``doc/crossings.rst``).
    * - R5
      - major
      - Line and node loads left out of the power budget put the macro at 1.5 to 1.9 mW.
@@ -96,7 +100,9 @@ the fix now in the design and the test or run that covers it. No limit was eased
      - minor
      - A TSPC or C2MOS node left floating for a microsecond leaks away at ff and 125 C.
      - Weak keepers in ``tdc_tspc`` and static C2MOS flip-flops in ``tdc_steer``.
-     - Not run yet: the counter and steering hold at ff, 125 C, 1.62 V and 1.98 V.
+     - ``hold`` bench at ff_hot_low and ff_hot_high (ff, 125 C, 1.62 V and 1.98 V), outside CI
+       (``make crossings``, row ``hold``): strobes set and the ring stopped, and a second counter
+       holding a count of 13 with its lap clocks stopped; none of 143 nodes changed state over 2 us.
 
 Review of the first landing
 ---------------------------
@@ -134,7 +140,10 @@ cases that held.
        and a second start sets the start latch again with the token full, losing all its hits silently.
      - A static busy latch in ``tdc_steer``, set by the accepted start and cleared only by the logic's
        clear, disables the start gate, feeds the synchroniser and forces the ready pin low.
-     - Icarus test ``tests/logic``: case ``r15_second_start``. Not run yet on transistors.
+     - Icarus test ``tests/logic``: case ``r15_second_start``. ``restart`` bench at tt on transistors,
+       outside CI (``make crossings``, row ``restart_blocked``): ``core_bank0`` with the logic interface
+       driven by sources through the engine's inverter pairs, a second start after a burst ended by its
+       fourth strobe passes no gate, sets no start latch and leaves the ring stopped.
    * - R16
      - major
      - The start must arm the steering before a stop can be accepted, so a stop 0.3 ns after the start is
@@ -148,7 +157,9 @@ cases that held.
      - At the range timeout the logic raises halt, which clears the start latch alone; the strobes hold the
        banks until the last bank has been read, and only then comes the clear.
      - Icarus test ``tests/logic``: case ``r17_timeout``; ``merge`` checks that bank 0 holds its capture
-       while the ring runs on. Not run yet on transistors as a whole-macro burst ending at the timeout.
+       while the ring runs on. ``timeout`` bench at tt, the whole macro with the logic co-simulated,
+       outside CI (``make crossings``, row ``timeout_burst``): stops at 10 and 38 ns return valid with
+       errors of +45 and +21 ps, banks 2 and 3 stay empty and status bit 2 is set.
    * - R18
      - major
      - With the stop delay a stop just before the start reaches an armed steering and fills bank 0 with

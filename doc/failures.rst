@@ -71,3 +71,32 @@ default reltol (scratch runs, not kept), device bypass (``option bypass=1``) cut
 LSB unchanged to 0.01 %, so the convert and ripple benches use it. A truncation-error tolerance of 14
 instead of 7 moved the LSB by 10 % and broke the start-up check, and Gear integration was 13 % slower,
 so neither is used.
+
+Hold-off set again by a rejected stop
+-------------------------------------
+
+In the holdoff_step run at ss_cold (``make crossings``) every second stop that reached the steering
+less than 471 ps after the hold-off flag fell was rejected, as it must be, but drove the flag back to the
+rail. The flag's flip-flop in ``tdc_steer`` takes a constant 1 while the ring runs, so every stop edge
+sets it, while the strobe latches accept a stop only once ready has risen through four gates after the
+flag's fall. A stop in that window therefore starts a new hold-off of four half-lap ticks, and the macro
+ignores edges for up to about 33 ns after the accepted stop at ss_cold, against the specification's
+24.8 ns. The strobes, token moves and valid bits still agree, so R4's own check passes.
+
+The fix is to give the flag's flip-flop the data hf or ready, built as a NAND of hfn with a NAND of ready
+and runq, so that its path from ready is two gates like the token's and a stop sets the flag only where
+it can set a strobe latch. The flag's path must stay the faster of the two, so that no accepted stop goes
+without a hold-off, and the holdoff_step bench must show both sides (its ``holdoff_missing`` figure and
+the flag's peak for every rejected step). This is left open: ``tdc_steer`` is unchanged, because the
+change needs the early, merge, edges and convert benches at every corner again.
+
+Case decks and ngspice plots
+----------------------------
+
+The first holdoff_step run stopped at its first bisection step, because a vector made with ``let``
+after a transient belongs to that transient's plot and is gone once ``reset`` and the next ``tran`` make
+a new one. Every value that the deck keeps across runs is now made before the first run. A
+``meas ... find ... at=`` right at the end of a transient that the control section started
+(``tran ... $&tend``) can fall outside the interval, so the deck reads 0.1 ns earlier. The first hold
+run named the second counter's dynamic nodes by the stage's port (``xstage.qb``), while ngspice names
+them by the net in ``lapcnt_bit`` (``xcount.ca0``); signoff voided that run on the errors.

@@ -98,6 +98,12 @@ Run one bench at one corner while you design, for example the merge and rearm be
 
     make sim BENCH=merge CORNER=tt
 
+Run the crossings that CI leaves out (ff at 125 C at both supply ends, sf and fs, the passive corners
+against typical transistors) and the corner cases of the design review that are too long or too narrow
+for CI, about 75 minutes on two cores (146 CPU minutes); the results are recorded in doc/crossings.rst:
+
+    make crossings
+
 ## Run table
 
 The figures below are from one `.ci/run` on a fresh clone of commit 890838c with an empty HOME, on 8
