@@ -45,8 +45,8 @@ test: deps check-generated test-python test-logic signoff
 convert: all
 	$(SIGNOFF) sim signoff/tdc.toml convert --corner $(CORNER) --out build/convert_$(CORNER)
 
-# Crossings and corner cases outside CI: the shortest benches at the crossings of the
-# specification's ranges, then each case bench at its rows' corners. Two runs at once, since the
+# Corner cases and crossings outside CI: each case bench at its rows' corners, then the shortest
+# bench of each block at the crossings of the specification's ranges. Two runs at once, since the
 # timeout bench is a whole-macro run of about 4 GB.
 CROSSINGS := crossings/crossings.toml
 CROSSING_CORNERS := ff_hot_low,ff_hot_high,sf,fs,tt_passives_low,tt_passives_high
