@@ -87,8 +87,12 @@ The fix is to give the flag's flip-flop the data hf or ready, built as a NAND of
 and runq, so that its path from ready is two gates like the token's and a stop sets the flag only where
 it can set a strobe latch. The flag's path must stay the faster of the two, so that no accepted stop goes
 without a hold-off, and the holdoff_step bench must show both sides (its ``holdoff_missing`` figure and
-the flag's peak for every rejected step). This is left open: ``tdc_steer`` is unchanged, because the
-change needs the early, merge, edges and convert benches at every corner again.
+the flag's peak for every rejected step). A trial of that change (``signoff sim`` of holdoff_step and
+merge at ss_cold on a copy, not kept) merged as before (rearm 15.0 and 16.4 ns), but every rejected step,
+down to 2 ps ahead of the first accepted stop (now 512 ps after the flag falls), still drove the flag to
+the rail, so the two paths are not matched closely enough. The flag may instead have to be set from the
+strobe latches' own outputs. This is left open: ``tdc_steer`` is unchanged, and any change needs the
+holdoff_step, early, merge, edges and convert benches at every corner again.
 
 Case decks and ngspice plots
 ----------------------------
