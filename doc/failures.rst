@@ -99,3 +99,36 @@ stages 1 and 30 in proportion) were widened by 20 % in ``layout/ring.py`` and in
 ``spice/tdc_ring.spice`` alike. The extracted ring now gives 73.9 ps at tt, and the supply current of
 the lsb bench rose from 558 uA on the schematic ring to 689 uA, so the power row at tt must be judged
 again on a convert run of the extracted ring.
+
+Hold-off set again by a rejected stop
+-------------------------------------
+
+In the holdoff_step run at ss_cold (``make crossings``) every second stop that reached the steering
+less than 471 ps after the hold-off flag fell was rejected, as it must be, but drove the flag back to the
+rail. The flag's flip-flop in ``tdc_steer`` takes a constant 1 while the ring runs, so every stop edge
+sets it, while the strobe latches accept a stop only once ready has risen through four gates after the
+flag's fall. A stop in that window therefore starts a new hold-off of four half-lap ticks, and the macro
+ignores edges for up to about 33 ns after the accepted stop at ss_cold, against the specification's
+24.8 ns. The strobes, token moves and valid bits still agree, so R4's own check passes.
+
+The fix is to give the flag's flip-flop the data hf or ready, built as a NAND of hfn with a NAND of ready
+and runq, so that its path from ready is two gates like the token's and a stop sets the flag only where
+it can set a strobe latch. The flag's path must stay the faster of the two, so that no accepted stop goes
+without a hold-off, and the holdoff_step bench must show both sides (its ``holdoff_missing`` figure and
+the flag's peak for every rejected step). A trial of that change (``signoff sim`` of holdoff_step and
+merge at ss_cold on a copy, not kept) merged as before (rearm 15.0 and 16.4 ns), but every rejected step,
+down to 2 ps ahead of the first accepted stop (now 512 ps after the flag falls), still drove the flag to
+the rail, so the two paths are not matched closely enough. The flag may instead have to be set from the
+strobe latches' own outputs. This is left open: ``tdc_steer`` is unchanged, and any change needs the
+holdoff_step, early, merge, edges and convert benches at every corner again.
+
+Case decks and ngspice plots
+----------------------------
+
+The first holdoff_step run stopped at its first bisection step, because a vector made with ``let``
+after a transient belongs to that transient's plot and is gone once ``reset`` and the next ``tran`` make
+a new one. Every value that the deck keeps across runs is now made before the first run. A
+``meas ... find ... at=`` right at the end of a transient that the control section started
+(``tran ... $&tend``) can fall outside the interval, so the deck reads 0.1 ns earlier. The first hold
+run named the second counter's dynamic nodes by the stage's port (``xstage.qb``), while ngspice names
+them by the net in ``lapcnt_bit`` (``xcount.ca0``); signoff voided that run on the errors.
