@@ -3,18 +3,21 @@
 .subckt tdc_unit inp inn clk q vdd vss
 
 * tail and input pair
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three times the pair, quick tail discharge
-xinp  dp inp tail vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light t/c line load
-xinn  dn inn tail vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light t/c line load
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ twice the pair, quick tail discharge
+xinp  dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ low-Vt matches better, 0.75 for gain over the bleeds at low common mode
+xinn  dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ as xinp
 
-* Weak always-on paths to the tail keep the low side pulled down while the strobe
-* stays high, since t and c go on switching after the decision.
-xbleedp dp vdd tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, long channel
-xbleedn dn vdd tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, long channel
+* Always-on paths to the tail keep the low side pulled down while the strobe stays
+* high, since t and c go on switching after the decision. Their current does not
+* depend on the input common mode, so they also even out the decision time of a
+* rising and a falling tap (the lines cross lower on one than on the other). Wider
+* bleeds cut that skew further but add their own mismatch to the rise decisions.
+xbleedp dp vdd tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets the rise-fall decision skew
+xbleedn dn vdd tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xbleedp
 
 * regenerative pair
-xlatnp op on dp vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ regeneration speed
-xlatnn on op dn vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ regeneration speed
+xlatnp op on dp vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ low-Vt, half the offset of the standard device
+xlatnn on op dn vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as xlatnp
 xlatpp op on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, restores the high side
 xlatpn on op vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, restores the high side
 
