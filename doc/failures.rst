@@ -71,3 +71,73 @@ default reltol (scratch runs, not kept), device bypass (``option bypass=1``) cut
 LSB unchanged to 0.01 %, so the convert and ripple benches use it. A truncation-error tolerance of 14
 instead of 7 moved the LSB by 10 % and broke the start-up check, and Gear integration was 13 % slower,
 so neither is used.
+
+DNL attempts
+------------
+
+The first design missed the dnl row on the schematic at tt. The 30 mismatch samples of the ``dnl`` bench
+in CI gave 0.31 to 0.71 LSB, 15 of them over 0.5, and ``signoff sim signoff/tdc.toml dnl --corner tt
+--samples 3 -j 2`` split the error into three parts. Units behind a falling tap decided 10.5 ps later than
+units behind a rising one (0.14 LSB on every other bin), the unit offsets spread with a sigma of 7.3 to
+9.1 ps for a rising tap and 4.6 to 5.5 ps for a falling one, and the t/c crossings alone gave bins with a
+sigma of 9.2 to 9.8 %.
+
+The causes were found in scratch copies of the dnl deck at tt without mismatch, which are not kept.
+
+* Skew between the polarities. The lines cross at 0.77 to 0.79 V at a rising tap and at 0.92 to 0.94 V
+  at a falling one, and 50 ps ahead of the crossing, when the unit clock rises, their common mode is 0.72 V
+  against 1.12 V. The t edges take 78 and 62 ps (rise and fall, 20 to 80 %) and the c edges 104 and
+  144 ps, so the common mode moves the other way on the two polarities. The n-channel pair conducts less
+  at the lower common mode, so the unit behind a rising tap decides 57 ps after its clock and the one
+  behind a falling tap 47 ps after it. A tap-buffer deck swept the sizes of ``ring_tap``. A stronger
+  transmission gate moves the crossings further apart (0.58 and 1.11 V), because c has no inversion
+  delay, and a stronger t inverter brings them to 0.88 and 0.85 V but leaves the common mode ahead of
+  the crossing at 0.69 to 0.75 V against 1.11 to 1.17 V in every sizing. So ``ring_tap`` was left as it is.
+* Unit offset. A 100 mV offset was put on the gate of one device of the unit at a time, on its own taps.
+  The decision moved by 0.08 to 0.11 ps/mV for a latch n-channel device, 0.06 to 0.11 for a bleed and 0.03
+  to 0.06 for an input device. With the kit's threshold mismatch of 33, 16 and 44 mV for these sizes, the
+  latch pair gives about 5 ps, the bleeds 2.5 ps and the input pair 2 ps of the rise sigma. Note that the
+  kit's standard n-channel device at 0.5 by 0.15 um has a threshold sigma of 44 mV, and its low-Vt device
+  of the same size 20 mV.
+* Crossings. A 50 mV offset on one ring inverter's n-channel device (55 mV sigma at 0.42 by 0.15 um)
+  moves the bin that its falling edge closes by 5.2 ps, so the ring stages give about 5.8 ps of bin
+  sigma. The tap buffer adds 2.6 ps through xbn and 2.0 ps through xtn, and every other device of the
+  tap under 1 ps. Only the tap buffer may change size, and it is not the main term, so the crossings
+  were left as they are.
+
+Attempt 1 kept standard devices and doubled the latch n-channel pair (w = 1.28 um) and the bleeds (w =
+0.84 um, l = 0.5 um). The three samples of ``signoff sim signoff/tdc.toml dnl --corner tt --samples 3 -j 2``
+gave 0.60 to 0.82 LSB, all three over 0.5. The offset sigma grew to 12.1 to 13.9 ps for a rising tap
+and 8.1 to 10.2 ps for a falling one, because the wider bleeds take current from the input pair, and the
+skew still alternated the bins by 0.06 to 0.19 LSB.
+
+Attempt 2 made the input pair (w = 0.5 um) and the latch n-channel pair (w = 0.64 um) low-Vt and kept the
+old bleeds. Two samples (``--samples 2 -j 1``) gave 0.32 and 0.46 LSB. The offset sigma fell to 2.5 to
+2.6 ps for a rising tap and 2.2 to 2.5 ps for a falling one, but the skew stayed at 8.7 to 8.9 ps
+(alternation 0.09 to 0.13 LSB), and the bins had a sigma of 13.1 to 16.5 %.
+
+Attempt 3 added bleeds of w = 0.84 um, l = 0.5 um to attempt 2, since in runs without mismatch that width
+took the skew from 10.5 to 2.6 ps on standard devices. Their current does not depend on the common
+mode. Two samples gave 0.35 and 0.40 LSB with a skew of 4.3 to 5.1 ps, but the offset sigma of a rising
+tap went back up to 7.7 to 8.0 ps, where the pair conducts least and the bleeds' own mismatch counts most.
+
+Attempt 4 traded the bleeds against the input pair in four variants of attempt 3, two samples each. Low-Vt
+bleeds of w = 0.63 um gave 0.35 and 0.35 LSB (rise sigma 7.4 to 8.1 ps). An input pair of w = 0.75 um
+gave 0.35 and 0.36 LSB, with a rise sigma of 6.1 to 6.6 ps, a skew of 3.2 to 4.0 ps and a bin sigma
+of 13.1 to 13.8 %. An input pair of w = 1.0 um gave 0.32 and 0.38 LSB (bin sigma 12.9 to 13.3 %), and
+w = 0.75 um with bleeds of w = 0.63 um gave 0.31 and 0.39 LSB (bin sigma 12.6 to 14.4 %). The w = 1.0 um
+pair gains little over w = 0.75 um at twice the input gate area of the first design, so the design
+takes w = 0.75 um with bleeds of w = 0.84 um.
+
+With that unit, ``signoff sim signoff/tdc.toml dnl --corner tt --samples 0`` gives 0.14 LSB without
+mismatch (skew 4.8 ps), and the 30 samples of ``signoff sim signoff/tdc.toml dnl --corner tt --samples 30
+-j 2`` give 0.30 to 0.60 LSB, with a median of 0.40 and 5 samples over 0.5, against 0.31 to 0.71 and 15
+before. So the row is still missed. The offset sigma is 4.8 to 8.6 ps for a rising tap and 2.6 to 4.3 ps
+for a falling one, the skew alternates the bins by -0.01 to 0.09 LSB, and the crossings alone give bins
+with a sigma of 8.7 to 13.2 % and a DNL of up to 0.45 LSB (sample 7). In the two worst samples the
+largest bin is set by one unit that decides 12 ps (sample 11) or 20 ps (sample 6) away from the mean
+of its polarity, on top of a crossing error of 0.27 and 0.18 LSB. What is left is the bleeds' mismatch
+in the units behind a rising tap and the spread of the ring's own stages, which the tap buffer cannot
+take out. On the same schematic at tt, ``lsb`` gives 74.3 ps and 570 uA (558 uA in the CI run before the input pair
+grew), ``early`` accepts the stop with a path offset of 11.76 codes (+0.26 LSB after N_OFFSET, +0.56
+LSB at ss_cold), and ``merge`` merges the close stop and rearms in 8.9 to 10.8 ns.

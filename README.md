@@ -70,7 +70,9 @@ The power limit is stated at 1.8 V and 27 C, so only tt is judged. The ripple st
 of the supply sine, where the error over the four stops is largest (202 degrees gives the same size with
 the other sign). Rows that are not met or not built yet are listed with their reasons in signoff/pending,
 which CI prints: the DNL, the real-number model and its rows, the logic's own bench and flow, the ring
-layout and three of the four planted faults. The 30 DNL samples range from 0.31 to 0.71 LSB.
+layout and three of the four planted faults. The 30 DNL samples of that run range from 0.31 to 0.71 LSB. The
+capture unit has since been redesigned, and `signoff sim signoff/tdc.toml dnl --corner tt --samples 30 -j 2`
+gives 0.30 to 0.60 LSB on the schematic, 5 samples over 0.5 (doc/failures.rst).
 
 ## Using it
 
