@@ -86,8 +86,8 @@ The causes were found in scratch copies of the dnl deck at tt without mismatch, 
 
 * Skew between the polarities. The lines cross at 0.77 to 0.79 V at a rising tap and at 0.92 to 0.94 V
   at a falling one, and 50 ps ahead of the crossing, when the unit clock rises, their common mode is 0.72 V
-  against 1.12 V. The t edges take 78 and 62 ps (rise and fall, 20 to 80 %) and the c edges 104 and
-  144 ps, so the common mode moves the other way on the two polarities. The n-channel pair conducts less
+  against 1.12 V. The t edges take 78 and 62 ps (rise and fall, 20 to 80 %) and the c edges 144 and
+  104 ps, so the common mode moves the other way on the two polarities. The n-channel pair conducts less
   at the lower common mode, so the unit behind a rising tap decides 57 ps after its clock and the one
   behind a falling tap 47 ps after it. A tap-buffer deck swept the sizes of ``ring_tap``. A stronger
   transmission gate moves the crossings further apart (0.58 and 1.11 V), because c has no inversion
@@ -134,10 +134,10 @@ mismatch (skew 4.8 ps), and the 30 samples of ``signoff sim signoff/tdc.toml dnl
 -j 2`` give 0.30 to 0.60 LSB, with a median of 0.40 and 5 samples over 0.5, against 0.31 to 0.71 and 15
 before. So the row is still missed. The offset sigma is 4.8 to 8.6 ps for a rising tap and 2.6 to 4.3 ps
 for a falling one, the skew alternates the bins by -0.01 to 0.09 LSB, and the crossings alone give bins
-with a sigma of 8.7 to 13.2 % and a DNL of up to 0.45 LSB (sample 7). In the two worst samples the
+with a sigma of 8.7 to 13.2 % and a DNL of up to 0.45 LSB (sample 7). In sample 11, the worst, and in sample 6 the
 largest bin is set by one unit that decides 12 ps (sample 11) or 20 ps (sample 6) away from the mean
 of its polarity, on top of a crossing error of 0.27 and 0.18 LSB. What is left is the bleeds' mismatch
 in the units behind a rising tap and the spread of the ring's own stages, which the tap buffer cannot
-take out. On the same schematic at tt, ``lsb`` gives 74.3 ps and 570 uA (558 uA in the CI run before the input pair
-grew), ``early`` accepts the stop with a path offset of 11.76 codes (+0.26 LSB after N_OFFSET, +0.56
+take out. On the same schematic at tt, ``lsb`` gives 74.3 ps and 570 uA (558 uA in the CI run before
+the input pair grew), ``early`` accepts the stop with a path offset of 11.76 codes (+0.26 LSB after N_OFFSET, +0.56
 LSB at ss_cold), and ``merge`` merges the close stop and rearms in 8.9 to 10.8 ns.
