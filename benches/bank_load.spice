@@ -71,8 +71,8 @@ xlb10 qb10 vdd vss lapbit_load
 xtail tail vss vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as tdc_unit
 xinp vdd inp tail vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ as tdc_unit
 xinn vdd inn tail vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ as tdc_unit
-xbleedp vdd vdd tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as tdc_unit
-xbleedn vdd vdd tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as tdc_unit
+xbleedp vdd vdd tail vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.5 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ as tdc_unit
+xbleedn vdd vdd tail vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.5 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ as tdc_unit
 .ends unit_load
 
 * The input pair of an open lap latch

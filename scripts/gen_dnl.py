@@ -15,7 +15,7 @@ MEASURED_LAP = 1
 SEARCH_STEPS = 5
 SEARCH_HALF_WIDTH_PS = 40
 # unit clock time at the flip less the crossing, at tt without mismatch
-OFFSET_PS = {"rise": -51, "fall": -46}
+OFFSET_PS = {"rise": -52, "fall": -46}
 STROBE_DELAY_PS = 97
 SETTLE_PS = 150
 BASE_NS = 10
@@ -161,7 +161,7 @@ def control():
             "end",
             "",
             f"* open a window of offsets {SEARCH_HALF_WIDTH_PS} ps either side of each polarity's offset at tt",
-            "* The rise offsets have a sigma of up to 7 ps under mismatch, a sixth of the half window.",
+            "* The rise offsets have a sigma of up to 6 ps under mismatch, under a sixth of the half window.",
             f"* The strobe delay of {STROBE_DELAY_PS} ps only places the first step."]
     for polarity in POLARITIES:
         text += [f"let {polarity}_local = {polarity}_crossing",

@@ -12,8 +12,8 @@ xinn  dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2
 * depend on the input common mode, so they also even out the decision time of a
 * rising and a falling tap (the lines cross lower on one than on the other). Wider
 * bleeds cut that skew further but add their own mismatch to the rise decisions.
-xbleedp dp vdd tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets the rise-fall decision skew
-xbleedn dn vdd tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xbleedp
+xbleedp dp vdd tail vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.5 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ skew traded against its own mismatch
+xbleedn dn vdd tail vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.5 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ as xbleedp
 
 * regenerative pair
 xlatnp op on dp vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ low-Vt, half the offset of the standard device
