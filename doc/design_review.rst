@@ -60,9 +60,8 @@ the fix now in the design and the test or run that covers it. No limit was eased
        rising and a falling node: without mismatch (``signoff sim`` of the bench at tt) the crossings
        alternate by only 0.02 LSB, but fall decisions came 10.5 ps after rise decisions (DNL 0.17 LSB),
        because the lines' common mode ahead of the crossing is 0.72 V at a rising tap and 1.12 V at a
-       falling one. With the redesigned unit the skew is 4.8 ps (DNL 0.14 LSB), and the 30 mismatch samples
-       give 0.30 to 0.60 LSB (``signoff sim --samples 30``), so the row is still missed and pending. The
-       search at ss_cold is not run.
+       falling one. With the redesigned unit the 30 mismatch samples give 0.26 to 0.54 LSB (``signoff sim
+       --samples 30``), so the row is still missed and pending. The search at ss_cold is not run.
    * - R7
      - major
      - At the slow corners one count exceeds the 100 ps agreement limit, so a model whose bin edges drift a
@@ -180,5 +179,5 @@ cases that held.
        three mismatch samples (``signoff sim --samples 3``), through the common mode of the lines at the
        unit's input rather than the crossings. Resizing the tap buffer does not match the c edges to the t
        edges, so the unit was changed instead (low-Vt pairs, wider bleeds), and the bins now alternate by
-       -0.01 to 0.09 LSB over 30 samples.
+       0.04 to 0.11 LSB over 30 samples.
      - ``dnl`` at tt with 30 samples; the row is missed and pending (doc/failures.rst, DNL attempts).

@@ -126,18 +126,26 @@ bleeds of w = 0.63 um gave 0.35 and 0.35 LSB (rise sigma 7.4 to 8.1 ps). An inpu
 gave 0.35 and 0.36 LSB, with a rise sigma of 6.1 to 6.6 ps, a skew of 3.2 to 4.0 ps and a bin sigma
 of 13.1 to 13.8 %. An input pair of w = 1.0 um gave 0.32 and 0.38 LSB (bin sigma 12.9 to 13.3 %), and
 w = 0.75 um with bleeds of w = 0.63 um gave 0.31 and 0.39 LSB (bin sigma 12.6 to 14.4 %). The w = 1.0 um
-pair gains little over w = 0.75 um at twice the input gate area of the first design, so the design
-takes w = 0.75 um with bleeds of w = 0.84 um.
+pair gains little over w = 0.75 um at twice the input gate area of the first design, so attempt 4
+went on with w = 0.75 um and bleeds of w = 0.84 um.
 
-With that unit, ``signoff sim signoff/tdc.toml dnl --corner tt --samples 0`` gives 0.14 LSB without
-mismatch (skew 4.8 ps), and the 30 samples of ``signoff sim signoff/tdc.toml dnl --corner tt --samples 30
--j 2`` give 0.30 to 0.60 LSB, with a median of 0.40 and 5 samples over 0.5, against 0.31 to 0.71 and 15
-before. So the row is still missed. The offset sigma is 4.8 to 8.6 ps for a rising tap and 2.6 to 4.3 ps
-for a falling one, the skew alternates the bins by -0.01 to 0.09 LSB, and the crossings alone give bins
-with a sigma of 8.7 to 13.2 % and a DNL of up to 0.45 LSB (sample 7). In sample 11, the worst, and in sample 6 the
-largest bin is set by one unit that decides 12 ps (sample 11) or 20 ps (sample 6) away from the mean
-of its polarity, on top of a crossing error of 0.27 and 0.18 LSB. What is left is the bleeds' mismatch
-in the units behind a rising tap and the spread of the ring's own stages, which the tap buffer cannot
-take out. On the same schematic at tt, ``lsb`` gives 74.3 ps and 570 uA (558 uA in the CI run before
-the input pair grew), ``early`` accepts the stop with a path offset of 11.76 codes (+0.26 LSB after N_OFFSET, +0.56
-LSB at ss_cold), and ``merge`` merges the close stop and rearms in 8.9 to 10.8 ns.
+The 30 samples of ``signoff sim signoff/tdc.toml dnl --corner tt --samples 30 -j 2`` with that unit gave
+0.30 to 0.60 LSB, with a median of 0.40 and 5 samples over 0.5. The offset sigma was 4.8 to 8.6 ps for a
+rising tap, and in samples 11 and 6 the largest bin was set by one unit that decided 12 or 20 ps away
+from the mean of its polarity, on top of a crossing error of 0.27 and 0.18 LSB.
+
+Attempt 5 took the bleeds back to w = 0.63 um (l = 0.5 um), between attempts 2 and 4, with the input pair
+of w = 0.75 um. The 30 samples of ``signoff sim signoff/tdc.toml dnl --corner tt --samples 30 -j 2`` give
+0.26 to 0.54 LSB, with a median of 0.40 and 2 samples over 0.5 (0.54 in samples 19 and 28), against 0.31
+to 0.71 and 15 for the first design. This is the design now, and the row is still missed. The offset sigma
+is 2.5 to 5.7 ps for a rising tap and 1.8 to 3.0 ps for a falling one, the skew alternates the bins by
+0.04 to 0.11 LSB, and the crossings alone give bins with a sigma of 8.7 to 13.2 % and a DNL of up to 0.45
+LSB (sample 7). In both failing samples the largest bin opens at a rising tap whose unit decides 6 to 7
+ps early and closes at a falling tap, on a crossing error of 0.33 and 0.40 LSB. What is left is the spread
+of the ring's own stages, which the tap buffer cannot take out, and the skew that the bleeds cannot
+remove without adding mismatch.
+
+Without mismatch (``signoff sim signoff/tdc.toml dnl --corner tt --samples 0``) the design gives 0.14 LSB
+with a skew of 7.7 ps. On the same schematic at tt, ``lsb`` gives 74.3 ps and 570 uA (558 uA in the CI run
+before the input pair grew), ``early`` accepts the stop with a path offset of 11.76 codes (+0.26 LSB after
+N_OFFSET, and +0.56 LSB at ss_cold), and ``merge`` merges the close stop and rearms in 8.9 to 10.8 ns.

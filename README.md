@@ -72,7 +72,7 @@ the other sign). Rows that are not met or not built yet are listed with their re
 which CI prints: the DNL, the real-number model and its rows, the logic's own bench and flow, the ring
 layout and three of the four planted faults. The 30 DNL samples of that run range from 0.31 to 0.71 LSB. The
 capture unit has since been redesigned, and `signoff sim signoff/tdc.toml dnl --corner tt --samples 30 -j 2`
-gives 0.30 to 0.60 LSB on the schematic, 5 samples over 0.5 (doc/failures.rst).
+gives 0.26 to 0.54 LSB on the schematic, 2 samples over 0.5 (doc/failures.rst).
 
 ## Using it
 
