@@ -8,7 +8,7 @@ Stop just after the start, and the path offset
 .param tstart=6n
 .param tstop=6.2n
 * designed path offset in codes, as TDC_N_OFFSET in mk/logic.mk
-.param n_offset=11
+.param n_offset=12
 .csparam n_offset = {n_offset}
 
 * supply through 1 ohm

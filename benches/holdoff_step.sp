@@ -70,6 +70,7 @@ let bracket_ok = 0
 let accepted_steps = 0
 let mismatches = 0
 let holdoff_missing = 0
+let holdoff_restarted = 0
 
 * find the stop path and the end of the hold-off with the first stop alone
 tran 10p 40n 0 50p
@@ -156,6 +157,8 @@ while index lt steps
   let second = (latches eq 2)
   let accepted_steps = accepted_steps + second
   let holdoff_missing = holdoff_missing + second * (hf_after lt vhalf)
+  * a rejected stop, which reaches the steering after the flag fell, must not set it again
+  let holdoff_restarted = holdoff_restarted + (latches eq 1) * (hf_after gt vhalf)
   let contiguous = (pattern eq 2^latches - 1)
   let equal = (latches eq strobes) * (strobes eq valids) * contiguous * (unsettled eq 0) * ((latches eq 1) + (latches eq 2))
   let mismatches = mismatches + (equal eq 0)
@@ -164,12 +167,13 @@ while index lt steps
   let index = index + 1
 end
 
-let holdoff_equal = (mismatches eq 0) * (holdoff_missing eq 0) * bracket_ok * (accepted_steps gt 0) * (accepted_steps lt steps)
+let holdoff_equal = (mismatches eq 0) * (holdoff_missing eq 0) * (holdoff_restarted eq 0) * bracket_ok * (accepted_steps gt 0) * (accepted_steps lt steps)
 echo "holdoff_boundary_ps = $&boundary_ps"
 echo "holdoff_steps = $&steps"
 echo "holdoff_accepted_steps = $&accepted_steps"
 echo "holdoff_mismatches = $&mismatches"
 echo "holdoff_missing = $&holdoff_missing"
+echo "holdoff_restarted = $&holdoff_restarted"
 echo "holdoff_equal = $&holdoff_equal"
 rusage all
 .endc

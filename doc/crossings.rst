@@ -139,6 +139,12 @@ brought up is under Findings.
      - pass
      - cases/spec/holdoff_step/ss_cold, ``signoff sim crossings/crossings.toml holdoff_step --corner ss_cold``
      - schematic
+   * - R4 again, after the hold-off flag was set from the strobe latches (holdoff_step)
+     - ss_cold
+     - 11 steps of 2 ps, 6 accepted, 0 with unequal counts, 0 accepted without a hold-off, 0 rejected that set the flag; first accepted stop 283 ps after the flag falls
+     - pass
+     - ``signoff sim crossings/crossings.toml holdoff_step --corner ss_cold``, run on its own
+     - extracted ring
    * - R12 steering, banks and lap counters held 2 us (hold)
      - ff_hot_low
      - 0 of 143 nodes changed, 0 off a rail, worst drift 0.009 mV, counts 13 and 13
@@ -318,8 +324,10 @@ which rises several gates after the flag falls. Such a stop starts a full hold-o
 ticks, so the macro then ignores edges for up to about twice the rearm time after the accepted stop.
 With the rearm time of 16.4 ns that CI's merge run gives at ss_cold, that is about 33 ns against the
 specification's 24.8 ns (an estimate, not a run), for a stop that falls in a window of about 0.47 ns
-at the end of every hold-off. The counts that R4 asks for agree at every step. The fix and its state are in
-``doc/failures.rst``.
+at the end of every hold-off. The counts that R4 asks for agree at every step. The flag is now set from
+the strobe latches, and the rerun of holdoff_step in the table shows no rejected step setting it
+(``doc/failures.rst``). The other rows of the table were run before that change and before the ring was
+drawn.
 
 The first timeout run at tt was ended by the machine's out-of-memory killer after 18.5 CPU minutes, while
 other simulations held most of the 23 GB, and gave no figure. The run in the table is the rerun inside

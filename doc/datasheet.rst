@@ -73,7 +73,7 @@ the logic has read them. Every gate fires only on a rising edge that follows a l
 so a pin that is already high when its gate opens gives no edge.
 
 The logic decodes each bank from the defect position and polarity of the phase snapshot and the lap
-copy that had settled, and subtracts the designed path offset N_OFFSET = 11 codes from DB and DC alike.
+copy that had settled, and subtracts the designed path offset N_OFFSET = 12 codes from DB and DC alike.
 After the last bank has been read it asserts the clear, which releases the banks and busy. A hit is
 valid only when 0 <= DB < DC. The four 20-bit divider lanes then run in 20 clock cycles, ``done``
 rises and the next DC is measured.

@@ -46,8 +46,9 @@ the fix now in the design and the test or run that covers it. No limit was eased
      - ``holdoff_step`` bench at ss_cold, outside CI (``make crossings``, row ``holdoff_step`` of
        ``crossings/crossings.toml``): the second stop stepped in 11 steps of 2 ps across the first one
        accepted, with strobe latches, bank strobes and the strobes the logic reads equal at every step.
-       The run also showed that a rejected stop at the end of the hold-off sets the hold-off flag again,
-       which is left open (``doc/failures.rst``, ``doc/crossings.rst``).
+       The run also showed that a rejected stop at the end of the hold-off set the hold-off flag again.
+       The flag is now set from the strobe latches, and the bench counts rejected steps that set it
+       (``holdoff_restarted``, 0 at ss_cold, ``doc/failures.rst``).
    * - R5
      - major
      - Line and node loads left out of the power budget put the macro at 1.5 to 1.9 mW.

@@ -119,8 +119,17 @@ the flag's peak for every rejected step). A trial of that change (``signoff sim`
 merge at ss_cold on a copy, not kept) merged as before (rearm 15.0 and 16.4 ns), but every rejected step,
 down to 2 ps ahead of the first accepted stop (now 512 ps after the flag falls), still drove the flag to
 the rail, so the two paths are not matched closely enough. The flag may instead have to be set from the
-strobe latches' own outputs. This is left open: ``tdc_steer`` is unchanged, and any change needs the
-holdoff_step, early, merge, edges and convert benches at every corner again.
+strobe latches' own outputs.
+
+That is the fix now in ``tdc_steer``. The flag is the OR of two set-only flip-flops with their data tied
+high. One is clocked by "odd" (one or three strobe latches set) and the other by "even" (two or four), so
+every acceptance raises exactly one of the two clocks, and both are cleared at the end of the fourth tick.
+A stop that sets no strobe latch cannot start a hold-off, wherever it falls against ready. In
+``signoff sim crossings/crossings.toml holdoff_step --corner ss_cold`` on the extracted ring, the five
+rejected steps left the flag below 10 mV (``holdoff_restarted = 0``, a figure added with the fix), the
+six accepted ones set it, and the counts agreed at every step. The first accepted stop now reaches the
+steering 283 ps after the flag falls. The flag rises a flip-flop delay later than before, so the rearm
+time grew little: merge at ss_cold gives 14.6 and 16.2 ns and at ff_cold 7.7 and 8.1 ns.
 
 Case decks and ngspice plots
 ----------------------------
@@ -210,3 +219,14 @@ Without mismatch (``signoff sim signoff/tdc.toml dnl --corner tt --samples 0``) 
 with a skew of 7.7 ps. On the same schematic at tt, ``lsb`` gives 74.3 ps and 570 uA (558 uA in the CI run
 before the input pair grew), ``early`` accepts the stop with a path offset of 11.76 codes (+0.26 LSB after
 N_OFFSET, and +0.56 LSB at ss_cold), and ``merge`` merges the close stop and rearms in 8.9 to 10.8 ns.
+
+Path offset on the extracted ring
+---------------------------------
+
+With the ring drawn and the capture unit redesigned, the early bench (``signoff sim signoff/tdc.toml
+early`` at each corner, extracted ring) measured a path offset of 11.81, 11.79, 12.54 and 11.60 codes at
+tt, ss_hot, ss_cold and ff_cold, against 11.49 to 12.09 on the schematic. The stop delay's stages are not
+drawn and did not speed up with the ring, so at ss_cold the offset grew by half a code, and N_OFFSET = 11
+left +1.04 LSB there, over the path_offset row. N_OFFSET is now 12, the whole number that puts the
+midrange of the four offsets, less the half code of rounding down, nearest zero: -0.69, -0.71, +0.04 and
+-0.90 LSB.

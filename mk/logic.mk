@@ -6,7 +6,9 @@ LOGIC_DEFAULT_GOAL := $(.DEFAULT_GOAL)
 IVERILOG ?= iverilog
 VVP      ?= vvp
 
-TDC_N_OFFSET ?= 11
+# The early bench measures 11.6 to 12.5 codes over the corners, so 12 keeps every
+# corner within one code after rounding down.
+TDC_N_OFFSET ?= 12
 TDC_TICK_A   ?= 45
 TDC_TICK_B   ?= 15
 TDC_SETTLE   ?= 24

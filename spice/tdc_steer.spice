@@ -49,10 +49,19 @@ xs1 s1 sl1n vdd vss steer_invx4
 xs2 s2 sl2n vdd vss steer_invx4
 xs3 s3 sl3n vdd vss steer_invx4
 
-* hold-off flag, set by an accepted stop
-xholdb holdb runq sl3n vdd vss steer_nand2
-xdhf dhf hfn holdb vdd vss steer_nand2
-xhf dhf stopc rhf hf hfn vdd vss steer_dff
+* Set the hold-off flag from the strobe latches, so that only an accepted stop starts
+* a hold-off. A stop clocked in while ready is still rising after the last hold-off
+* sets no latch, and must not start another one. Every acceptance raises one of
+* odd (one or three latches set) and even (two or four), each clocking its own flip-flop.
+xodda odda sl0 sl1n vdd vss steer_nand2
+xoddb oddb sl2 sl3n vdd vss steer_nand2
+xodd odd odda oddb vdd vss steer_nand2
+xevena evena sl1 sl2n vdd vss steer_nand2
+xeven even evena sl3n vdd vss steer_nand2
+xhodd vdd odd rhf hodd hoddn vdd vss steer_dff
+xheven vdd even rhf heven hevenn vdd vss steer_dff
+xhfn hfn hodd heven vdd vss steer_nor2
+xhf hf hfn vdd vss steer_inv
 xrhf rhf clearn x4n y4n vdd vss steer_nand3
 xrc rc hf vdd vss steer_invx4
 
