@@ -66,6 +66,7 @@ tells the logic that a burst has begun. Each stop reaches the strobe latches thr
 ring-like stages, so a stop that follows the start by 0.2 ns is still accepted. The strobe latch of the
 bank that holds the token decides alone whether a stop is accepted, and the token moves on. Further
 stops are ignored for four half-lap ticks (92 to 124 codes), so a stop 2 ns behind another is merged.
+Only an accepted stop starts a hold-off, because the hold-off flag is set by the strobe latches.
 The fourth strobe clears the start latch. Otherwise the burst ends at the range timeout, the
 ``clk_ref`` edge at which the logic's synchronised busy first reads high, one to two reference periods
 after the start, where the logic raises halt, which stops the ring. The strobes hold their banks until
@@ -80,8 +81,8 @@ rises and the next DC is measured.
 
 A stop that leads the start by less than the stop delay less the start-to-armed time reaches an armed
 steering and is captured. It decodes below zero and is returned invalid with status bit 4. On the
-schematic (the ``early`` bench in the ``signoff run`` of ``.ci/run``) a stop 0.5 ns ahead of the start
-is ignored at tt and ff_cold and captured at code 6 at ss_hot and code 7 at ss_cold, both below
+extracted ring (the ``early`` bench in the ``signoff run`` of ``.ci/run``) a stop 0.5 ns ahead of the
+start is ignored at ff_cold and captured at code 5 at tt, 7 at ss_hot and 8 at ss_cold, all below
 N_OFFSET, so such a stop never returns a valid result.
 
 Ring layout
@@ -152,7 +153,7 @@ Figures
 
 The measured figures, each with the bench and corner that made it, are in the README's results table.
 The plot below shows the LSB, the worst rearm time and the largest of the four interval errors at each
-corner, from the schematic, in the ``signoff run`` of ``.ci/run``. It is drawn by
+corner, with the extracted ring, in the ``signoff run`` of ``.ci/run``. It is drawn by
 ``scripts/plot_results.py`` (``make plot``) from that run's ``build/signoff/tdc/spec/values.csv``.
 
 .. image:: corners.png

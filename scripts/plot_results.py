@@ -45,7 +45,7 @@ def main(argv):
     for bound in (600, -600):
         errors.axhline(bound, color="tab:red", linestyle="--")
     errors.set_ylabel("interval error, largest of four (ps)")
-    figure.suptitle("Schematic, signoff run of signoff/tdc.toml", fontsize=9)
+    figure.suptitle("Extracted ring, other blocks from their schematics, signoff run of signoff/tdc.toml", fontsize=9)
     figure.tight_layout()
     target = pathlib.Path("doc/corners.png")
     figure.savefig(target, dpi=90)

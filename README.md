@@ -46,36 +46,40 @@ datasheet's section Ring layout.
 
 ## Results
 
-Every figure below is from the schematic (estimated wire loads, the ring not drawn yet), made by
-`signoff run signoff/tdc.toml` in the `.ci/run` of the run table below (report in build/signoff/tdc).
-The per-hit errors, DC, supply current, power and path offset are printed in that run's logs of each
-bench. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V,
--40 C).
+The figures below come from `signoff run signoff/tdc.toml` in the `.ci/run` of the run table below
+(report in build/signoff/tdc). Every bench simulates the drawn ring's extraction (Magic, capacitance
+only) and the schematics of the other blocks, with their estimated wire loads. The per-hit errors, DC,
+supply current, power and path offset are printed in that run's logs of each bench. Corners: tt (1.8 V,
+27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| LSB, mean stage delay (ps) | at most 200; 80 at tt (stretch) | 74.3 | 111.0 | 113.5 | 55.0 | lsb |
+| LSB, mean stage delay (ps) | at most 200; 80 at tt (stretch) | 73.9 | 107.3 | 109.8 | 54.4 | lsb |
 | ring starts with one edge | 1 | 1 | 1 | 1 | 1 | lsb |
-| ring, lines and counters, supply current (uA) | | 558 | 343 | 321 | 821 | lsb |
+| ring, lines and counters, supply current (uA) | | 701 | 443 | 418 | 1037 | lsb |
 | results returned for the four stops | 4 | 4 | 4 | 4 | 4 | convert |
-| interval error, 10, 38, 66 and 95 ns (ps) | within 600 | +45, +21, -3, +15 | +111, 0, 0, 0 | +91, -18, -14, -102 | +17, +30, -12, -8 | convert |
-| reference count DC (codes) | | 1344 | 900 | 882 | 1817 | convert |
-| supply power, start to fourth stop (uW) | at most 1500 at tt | 1201 | 689 | 637 | 1905 | convert |
-| interval error with 30 mV at 10 MHz on the supply (ps) | within 1000 at tt | +119, +393, +220, -60 | | | | ripple |
+| interval error, 10, 38, 66 and 95 ns (ps) | within 600 | 0, 0, -74, -37 | 0, -43, +22, -54 | 0, +22, -66, -55 | -16, -29, -43, -19 | convert |
+| reference count DC (codes) | | 1350 | 930 | 910 | 1833 | convert |
+| supply power, start to fourth stop (uW) | at most 1500 at tt | 1473 | 862 | 803 | 2361 | convert |
+| interval error with 30 mV at 10 MHz on the supply (ps) | within 1000 at tt | +74, +370, +148, -111 | | | | ripple |
 | close stop merged, first capture intact | 1 | 1 | 1 | 1 | 1 | merge |
-| rearm after an accepted stop (ns), worst of two placements | at most 24.8 | 10.8 | 16.0 | 16.4 | 8.0 | merge |
+| rearm after an accepted stop (ns), worst of two placements | at most 24.8 | 11.4 | 15.7 | 16.2 | 8.1 | merge |
 | stop 0.2 ns after the start accepted | 1 | 1 | 1 | 1 | 1 | early |
-| path offset (codes), N_OFFSET = 11 | | 11.49 | 11.44 | 12.09 | 11.74 | early |
-| mean decoded offset after N_OFFSET (LSB) | within 1 | -0.01 | -0.06 | +0.59 | +0.24 | early |
+| path offset (codes), N_OFFSET = 12 | | 11.81 | 11.79 | 12.54 | 11.60 | early |
+| mean decoded offset after N_OFFSET (LSB) | within 1 | -0.69 | -0.71 | +0.04 | -0.90 | early |
 | stop 0.5 ns ahead of the start ignored or below zero | 1 | 1 | 1 | 1 | 1 | early |
 | no false edge from a held start, a stop around the start or a wide stop | 1 | 1 | 1 | 1 | 1 | edges |
-| DNL under mismatch, 30 samples (LSB) | at most 0.5 at tt | worst 0.707, 15 of 30 samples over 0.5, missed | | | | dnl |
+| DNL under mismatch, 30 samples (LSB) | at most 0.5 at tt | worst 0.527, 2 of 30 samples over 0.5, missed | | | | dnl |
 
-The power limit is stated at 1.8 V and 27 C, so only tt is judged. The ripple start sits at 22 degrees
-of the supply sine, where the error over the four stops is largest (202 degrees gives the same size with
-the other sign). Rows that are not met or not built yet are listed with their reasons in signoff/pending,
-which CI prints: the DNL, the real-number model and its rows, the logic's own bench and flow, and two of the
-four planted faults. The 30 DNL samples range from 0.31 to 0.71 LSB.
+signoff/ring.toml, in the same `.ci/run`, passes Magic's DRC, the kit's KLayout deck and netgen's LVS
+on the drawn ring, and its row on the extracted ring alone gives an LSB of 73.9 ps at tt (70 to 78 ps).
+The power limit is stated at 1.8 V and 27 C, so only tt is judged, and 1473 uW leaves 2 % of margin.
+The ripple start sits at 22 degrees of the supply sine, where the error over the four stops is largest
+(202 degrees gives the same size with the other sign). The 30 DNL samples range from 0.28 to 0.53 LSB
+after five redesigns of the capture unit (doc/failures.rst). Rows that are not met or not built yet are
+listed with their reasons in signoff/pending, which CI prints: the DNL, the real-number model and its
+rows, the logic's own bench and flow, and two of the four planted faults. The crossings and the corner
+cases that CI leaves out run with `make crossings`, and their record is in doc/crossings.rst.
 
 ## Using it
 
@@ -87,7 +91,7 @@ signoff/pending.
 
 The main job converts four stops (10, 38, 66 and 95 ns after the start, 100 ns reference window) with
 the whole macro on transistors and the logic in co-simulation, and prints DB, DC, the four results and
-their errors, and the supply power. It takes about 20 CPU minutes and 4 GB at tt, and leaves its log in
+their errors, and the supply power. It takes about 25 CPU minutes and 4 GB at tt, and leaves its log in
 build/convert_tt:
 
     make convert
@@ -111,23 +115,28 @@ for CI, about 75 minutes on two cores (146 CPU minutes); the results are recorde
 
 ## Run table
 
-The figures below are from one `.ci/run` on a fresh clone of commit 890838c with an empty HOME, on 8
-cores with at most four simulations at once (`SIGNOFF_JOBS`). The long runs' figures come from
-ngspice's rusage at the end of each log (elapsed time of a single-threaded run, so about its CPU time).
+The figures below are from one `.ci/run` on a fresh clone of commit 35d5b43 with an empty HOME, on 8
+cores, where signoff/ring.toml and signoff/tdc.toml ran side by side with at most four simulations each
+at once (`SIGNOFF_JOBS`). The long runs' figures come from ngspice's rusage at the end of each log
+(elapsed time of a single-threaded run, so about its CPU time; memory as ngspice prints it in MB).
 
 | Run | Time | Time points | Peak memory |
 |---|---|---|---|
-| whole of .ci/run | 3543 s wall, 208.5 CPU minutes of all runs (printed by CI) | | |
-| its spec check (every bench at its corners, 30 dnl samples) | 3028 s wall | | |
-| its faults check (merge at four corners with the planted fault) | 508 s wall | | |
-| convert at tt | 1190 s | 13,407 | 4.04 GB |
-| convert at ss_hot | 928 s | 10,479 | 4.04 GB |
-| convert at ss_cold | 1009 s | 11,438 | 4.04 GB |
-| convert at ff_cold | 1591 s | 17,497 | 4.04 GB |
-| ripple at tt | 1205 s | 13,419 | 4.04 GB |
-| dnl, one sample at tt | 48 to 61 s | about 1,700 | 1.66 GB |
+| whole of .ci/run | 3761 s wall, 227.9 CPU minutes of all runs (printed by CI) | | |
+| its signoff/ring.toml (DRC, LVS, extraction, ring row, fault) | about 100 s wall | | |
+| its spec check of signoff/tdc.toml (every bench at its corners, 30 dnl samples) | 3399 s wall | | |
+| its faults check (merge at four corners with the planted fault) | 346 s wall | | |
+| convert at tt | 1548 s | 12,005 | 3903 MB |
+| convert at ss_hot | 1154 s | 9,286 | 3903 MB |
+| convert at ss_cold | 1190 s | 9,870 | 3903 MB |
+| convert at ff_cold | 1961 s | 15,075 | 3903 MB |
+| ripple at tt | 1459 s | 12,392 | 3903 MB |
+| dnl, one sample at tt | 74 to 102 s | about 1,700 | 1498 MB |
+| lsb, merge, early and edges at four corners | 553, 972, 345 and 906 s in all | | 1355 to 2399 MB |
 
-The 43 runs that end with rusage (convert, ripple, dnl, early and edges) add up to 160 CPU minutes, and
-the lsb, merge and fault runs make up most of the rest of the 208.5. The convert run at ff_cold is over the
-plan's 25 CPU minutes. About 9 CPU minutes of each run at tt is each 100 ns of ring running (wake
-calibration and burst), at about 0.1 CPU s per time point.
+The 51 runs that end with rusage add up to 211 CPU minutes of the 227.9. Two figures of the plan are
+missed: CI took 62.7 minutes against 60, and convert at ff_cold took 1961 s against 25 CPU minutes. The
+run at ff_cold now takes fewer time points than before the ring was drawn (15,075 against 17,497), but each
+point cost 0.13 s against 0.086 in the previous CI run, with 6.3 Newton iterations a point against 5.7
+and 14 ms a load against 10, and the cause of that rise is not found yet. The ripple run started only
+when a convert run had ended, so it ran last on the critical path.
