@@ -138,5 +138,8 @@ The 51 runs that end with rusage add up to 211 CPU minutes of the 227.9. Two fig
 missed: CI took 62.7 minutes against 60, and convert at ff_cold took 1961 s against 25 CPU minutes. The
 run at ff_cold now takes fewer time points than before the ring was drawn (15,075 against 17,497), but each
 point cost 0.13 s against 0.086 in the previous CI run, with 6.3 Newton iterations a point against 5.7
-and 14 ms a load against 10, and the cause of that rise is not found yet. The ripple run started only
+and 14 ms a load against 10. Part of it is the extraction's coupling capacitors: the lsb bench at ff_cold
+(`signoff sim`, with and without `--schematic`) rejects 28 % of its steps on the extracted ring against
+17 % on the schematic and costs 12 % more a time point. The rest is not explained yet; runs sharing the
+machine's memory bandwidth cost more a load. The ripple run started only
 when a convert run had ended, so it ran last on the critical path.
