@@ -220,6 +220,11 @@ with a skew of 7.7 ps. On the same schematic at tt, ``lsb`` gives 74.3 ps and 57
 before the input pair grew), ``early`` accepts the stop with a path offset of 11.76 codes (+0.26 LSB after
 N_OFFSET, and +0.56 LSB at ss_cold), and ``merge`` merges the close stop and rearms in 8.9 to 10.8 ns.
 
+Every attempt above ran on the schematic ring. With the drawn ring's extraction, the 30 samples of the
+``dnl`` bench in the ``signoff run`` of ``.ci/run`` at 35d5b43 give 0.28 to 0.53 LSB, 2 of them over 0.5
+(0.504 and 0.527), with crossing bins of 7.1 to 12.1 % sigma. That is the best figure, and the row stays
+pending.
+
 Path offset on the extracted ring
 ---------------------------------
 
@@ -230,3 +235,25 @@ drawn and did not speed up with the ring, so at ss_cold the offset grew by half 
 left +1.04 LSB there, over the path_offset row. N_OFFSET is now 12, the whole number that puts the
 midrange of the four offsets, less the half code of rounding down, nearest zero: -0.69, -0.71, +0.04 and
 -0.90 LSB.
+
+Default solver after a reset
+----------------------------
+
+The merge, early and edges benches set ``option klu`` once in their control section, and ngspice
+restores the default solver at every ``reset``, so their second and third transients ran on SPARSE
+1.3 (their logs say "Using SPARSE 1.3" after the first run). Each ``reset`` is now followed by
+``option klu``. On merge at ff_cold (``signoff sim``, scratch copies) both placements then run on KLU and
+give the same figures as before (merged, rearm 7.41 and 7.96 ns).
+
+Convert run time on the extracted ring
+--------------------------------------
+
+In the ``.ci/run`` at 35d5b43 convert took 1961 s at ff_cold for 15,075 time points, against 1504 s for
+17,497 points on the schematic ring in the run before: 0.13 s a point against 0.086, with 6.3 Newton
+iterations a point against 5.7 and 14 ms a load against 10. The lsb bench at ff_cold with and without
+``--schematic`` (``signoff sim``) shows part of the cause: the extraction's 1,265 coupling capacitors
+raise the rejected steps from 17 to 28 % and the cost of a point by 12 %. A scratch run of convert on the
+schematic ring with six other simulations on the machine also cost 14 ms a load, so the rest is likely
+the four whole-macro runs sharing memory bandwidth, which this has not shown. Not mended: the run is
+over the 25 CPU minutes of the plan, and CI took 62.7 minutes against 60.
+
