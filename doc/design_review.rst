@@ -53,7 +53,8 @@ the fix now in the design and the test or run that covers it. No limit was eased
      - major
      - Line and node loads left out of the power budget put the macro at 1.5 to 1.9 mW.
      - Budget from the whole switched capacitance, at most 1.3 pF per lap.
-     - ``lsb`` prints the supply current; ``convert.power_uw`` at tt.
+     - ``lsb`` prints the supply current; ``convert.power_uw`` at tt, 1473 uW on the extracted ring in the
+       ``signoff run`` of ``.ci/run`` at 35d5b43, with 2 % of margin.
    * - R6
      - major
      - A two-inverter tap buffer crosses t and c near 0.2 V and 1.35 V, so every other bin decides late and
@@ -65,8 +66,9 @@ the fix now in the design and the test or run that covers it. No limit was eased
        rising and a falling node: without mismatch (``signoff sim`` of the bench at tt) the crossings
        alternate by only 0.02 LSB, but fall decisions came 10.5 ps after rise decisions (DNL 0.17 LSB),
        because the lines' common mode ahead of the crossing is 0.72 V at a rising tap and 1.12 V at a
-       falling one. With the redesigned unit the 30 mismatch samples give 0.26 to 0.54 LSB (``signoff sim
-       --samples 30``), so the row is still missed and pending. The search at ss_cold is not run.
+       falling one. With the redesigned unit the 30 mismatch samples give 0.26 to 0.54 LSB on the schematic
+       ring (``signoff sim --samples 30``) and 0.28 to 0.53 on the extracted ring (the ``signoff run`` of
+       ``.ci/run`` at 35d5b43), so the row is still missed and pending. The search at ss_cold is not run.
    * - R7
      - major
      - At the slow corners one count exceeds the 100 ps agreement limit, so a model whose bin edges drift a
@@ -193,5 +195,5 @@ cases that held.
        three mismatch samples (``signoff sim --samples 3``), through the common mode of the lines at the
        unit's input rather than the crossings. Resizing the tap buffer does not match the c edges to the t
        edges, so the unit was changed instead (low-Vt pairs, wider bleeds), and the bins now alternate by
-       0.04 to 0.11 LSB over 30 samples.
+       0.04 to 0.11 LSB over 30 samples on the schematic ring and 0.04 to 0.13 on the extracted ring.
      - ``dnl`` at tt with 30 samples; the row is missed and pending (doc/failures.rst, DNL attempts).
