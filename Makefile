@@ -3,8 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
-# A whole-macro run holds about 4 GB, so at most four run at once on a 24 GB machine.
-SIGNOFF_JOBS ?= 4
+# A whole-macro run holds about 4 GB, and there are five of them (convert at four corners and ripple),
+# so at most five simulations run at once on a 24 GB machine.
+SIGNOFF_JOBS ?= 5
 
 GENERATED := benches/convert.sp benches/ripple.sp benches/timeout.sp benches/dnl.sp
 

@@ -257,3 +257,28 @@ schematic ring with six other simulations on the machine also cost 14 ms a load,
 the four whole-macro runs sharing memory bandwidth, which this has not shown. Not mended: the run is
 over the 25 CPU minutes of the plan, and CI took 62.7 minutes against 60.
 
+Where the convert run spends its time
+-------------------------------------
+
+A copy of the convert deck at ff_cold (written by ``signoff sim signoff/tdc.toml convert --corner ff_cold``,
+run by hand with a trace of the ring enable) shows where its 15,075 time points go: 5,900 in the 100 ns
+that the ring runs for the wake calibration, 5,735 in the 95 ns of the burst, and 3,450 (23 %) in the
+idle stretches, where each clk_ref period costs about 65 points (two edges, each about 20 points of
+switching in the first 0.4 ns and then a doubling step up to the 20 ns maximum). The decode alone, 24
+periods, takes 1,621. The same deck run by ``signoff sim`` alone on the machine took 1581 s, against
+1961 s in the CI run with other simulations beside it.
+
+Scratch copies of that deck, three at a time, tried the solver's settings. Raising itl4 to 30 changed
+nothing (no step is rejected for want of convergence; every rejection is the truncation error).
+``method=gear`` took 21,123 points and 1790 s against 15,075 and 1465 s. ``xmu=0.4`` damped the
+integration and slowed the ring numerically: DC 1854 codes against 1833. A node tolerance of 100 uV
+(``vntol=1e-4``, against 1 uV) with a branch tolerance of 100 pA (``abstol=1e-10``, against 1 pA) took
+1235 s against 1465 s: 89,431 Newton iterations against 95,683, and 825 s of device evaluation against
+1028, since more idle devices are bypassed. DC and the four results stayed the same, except the third
+hit, which moved by one code (1209 to 1210). ``vntol=1e-3`` saved only 5 % more and was not taken. On
+the lsb bench at tt the LSB stays 73.944 ps and on the early bench the path offset 11.812 codes; one dnl
+sample at tt costs the same 58 s with and without them (DNL 0.4305 and 0.4306 LSB). The two tolerances
+are set for every bench in signoff/tdc.toml and signoff/ring.toml ([spice] options).
+
+The rest is the machine: the whole-macro runs share its memory bandwidth, and five simulations run
+at once in CI (``SIGNOFF_JOBS``), which shortens the wall time but lengthens each run.

@@ -2,7 +2,7 @@
 # Sign-off of every configuration at once
 set -uo pipefail
 signoff_cmd=${SIGNOFF:-signoff}
-jobs=${SIGNOFF_JOBS:-4}
+jobs=${SIGNOFF_JOBS:-5}
 mkdir -p build
 
 configs=$(ls signoff/*.toml | grep -v '\.limits\.toml$')
