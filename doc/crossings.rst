@@ -327,7 +327,8 @@ specification's 24.8 ns (an estimate, not a run), for a stop that falls in a win
 at the end of every hold-off. The counts that R4 asks for agree at every step. The flag is now set from
 the strobe latches, and the rerun of holdoff_step in the table shows no rejected step setting it
 (``doc/failures.rst``). The other rows of the table were run before that change and before the ring was
-drawn.
+drawn, and all of them before the convergence tolerances of 100 uV and 100 pA were set in
+``signoff/tdc.toml`` (they ran with ngspice's 1 uV and 1 pA).
 
 The first timeout run at tt was ended by the machine's out-of-memory killer after 18.5 CPU minutes, while
 other simulations held most of the 23 GB, and gave no figure. The run in the table is the rerun inside

@@ -223,7 +223,8 @@ N_OFFSET, and +0.56 LSB at ss_cold), and ``merge`` merges the close stop and rea
 Every attempt above ran on the schematic ring. With the drawn ring's extraction, the 30 samples of the
 ``dnl`` bench in the ``signoff run`` of ``.ci/run`` at 35d5b43 give 0.28 to 0.53 LSB, 2 of them over 0.5
 (0.504 and 0.527), with crossing bins of 7.1 to 12.1 % sigma. That is the best figure, and the row stays
-pending.
+pending. With the convergence tolerances of 100 uV and 100 pA (``.ci/run`` at b6ff0b4) the samples give
+0.28 to 0.53 LSB with one over 0.5 (0.528).
 
 Path offset on the extracted ring
 ---------------------------------
@@ -255,7 +256,7 @@ iterations a point against 5.7 and 14 ms a load against 10. The lsb bench at ff_
 raise the rejected steps from 17 to 28 % and the cost of a point by 12 %. A scratch run of convert on the
 schematic ring with six other simulations on the machine also cost 14 ms a load, so the rest is likely
 the four whole-macro runs sharing memory bandwidth, which this has not shown. Not mended: the run is
-over the 25 CPU minutes of the plan, and CI took 62.7 minutes against 60.
+over the 25 CPU minutes of the plan, and CI took 62.7 minutes against 60 (mended in the next note).
 
 Where the convert run spends its time
 -------------------------------------
@@ -282,3 +283,15 @@ are set for every bench in signoff/tdc.toml and signoff/ring.toml ([spice] optio
 
 The rest is the machine: the whole-macro runs share its memory bandwidth, and five simulations run
 at once in CI (``SIGNOFF_JOBS``), which shortens the wall time but lengthens each run.
+
+In the ``.ci/run`` at b6ff0b4, with both changes, convert took 998, 737, 756 and 1258 s at tt, ss_hot,
+ss_cold and ff_cold (against 1548, 1154, 1190 and 1961 s at 35d5b43), ripple 1005 s (1459), one dnl
+sample 62 to 70 s (74 to 102) and the lsb runs 291 s in all (553). CI took 2155 s wall and 158 CPU minutes
+(3761 s and 227.9). Every run gained more there than the scratch runs showed (16 % for convert); the
+scratch runs each had two others beside them, the CI runs four (and at the start the runs of
+signoff/ring.toml), so the bypassed devices
+likely saved memory traffic as well as evaluation, which these runs do not separate. The figures moved by
+at most one code: DC at ss_cold 909 against 910, and the errors at ss_cold +11, +64, +7 and +50 ps
+against 0, +22, -66 and -55, and the third at ff_cold +12 against -43. A dnl sample still costs more than
+the plan's one minute in CI (58 s with one other run on the machine); the search keeps its five steps,
+since one step less would double the width of the window that each edge is known within.

@@ -54,28 +54,28 @@ supply current, power and path offset are printed in that run's logs of each ben
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| LSB, mean stage delay (ps) | at most 200; 80 at tt (stretch) | 73.9 | 107.3 | 109.8 | 54.4 | lsb |
+| LSB, mean stage delay (ps) | at most 200; 80 at tt (stretch) | 73.9 | 107.4 | 109.8 | 54.4 | lsb |
 | ring starts with one edge | 1 | 1 | 1 | 1 | 1 | lsb |
 | ring, lines and counters, supply current (uA) | | 701 | 443 | 418 | 1037 | lsb |
 | results returned for the four stops | 4 | 4 | 4 | 4 | 4 | convert |
-| interval error, 10, 38, 66 and 95 ns (ps) | within 600 | 0, 0, -74, -37 | 0, -43, +22, -54 | 0, +22, -66, -55 | -16, -29, -43, -19 | convert |
-| reference count DC (codes) | | 1350 | 930 | 910 | 1833 | convert |
-| supply power, start to fourth stop (uW) | at most 1500 at tt | 1473 | 862 | 803 | 2361 | convert |
+| interval error, 10, 38, 66 and 95 ns (ps) | within 600 | 0, 0, -74, -37 | 0, -43, +22, -54 | +11, +64, +7, +50 | -16, -29, +12, -19 | convert |
+| reference count DC (codes) | | 1350 | 930 | 909 | 1833 | convert |
+| supply power, start to fourth stop (uW) | at most 1500 at tt | 1473.7 | 862.6 | 802.8 | 2361.2 | convert |
 | interval error with 30 mV at 10 MHz on the supply (ps) | within 1000 at tt | +74, +370, +148, -111 | | | | ripple |
 | close stop merged, first capture intact | 1 | 1 | 1 | 1 | 1 | merge |
 | rearm after an accepted stop (ns), worst of two placements | at most 24.8 | 11.4 | 15.7 | 16.2 | 8.1 | merge |
 | stop 0.2 ns after the start accepted | 1 | 1 | 1 | 1 | 1 | early |
-| path offset (codes), N_OFFSET = 12 | | 11.81 | 11.79 | 12.54 | 11.60 | early |
-| mean decoded offset after N_OFFSET (LSB) | within 1 | -0.69 | -0.71 | +0.04 | -0.90 | early |
+| path offset (codes), N_OFFSET = 12 | | 11.81 | 11.79 | 12.54 | 11.59 | early |
+| mean decoded offset after N_OFFSET (LSB) | within 1 | -0.69 | -0.71 | +0.04 | -0.91 | early |
 | stop 0.5 ns ahead of the start ignored or below zero | 1 | 1 | 1 | 1 | 1 | early |
 | no false edge from a held start, a stop around the start or a wide stop | 1 | 1 | 1 | 1 | 1 | edges |
-| DNL under mismatch, 30 samples (LSB) | at most 0.5 at tt | worst 0.527, 2 of 30 samples over 0.5, missed | | | | dnl |
+| DNL under mismatch, 30 samples (LSB) | at most 0.5 at tt | worst 0.528, 1 of 30 samples over 0.5, missed | | | | dnl |
 
 signoff/ring.toml, in the same `.ci/run`, passes Magic's DRC, the kit's KLayout deck and netgen's LVS
 on the drawn ring, and its row on the extracted ring alone gives an LSB of 73.9 ps at tt (70 to 78 ps).
-The power limit is stated at 1.8 V and 27 C, so only tt is judged, and 1473 uW leaves 2 % of margin.
+The power limit is stated at 1.8 V and 27 C, so only tt is judged, and 1473.7 uW leaves 2 % of margin.
 The ripple start sits at 22 degrees of the supply sine, where the error over the four stops is largest
-(202 degrees gives the same size with the other sign). The 30 DNL samples range from 0.28 to 0.53 LSB
+(202 degrees gives the same size with the other sign). The 30 DNL samples range from 0.28 to 0.53 LSB, one over 0.5,
 after five redesigns of the capture unit (doc/failures.rst). Rows that are not met or not built yet are
 listed with their reasons in signoff/pending, which CI prints: the DNL, the real-number model and its
 rows, the logic's own bench and flow, and two of the four planted faults. The crossings and the corner
@@ -91,7 +91,7 @@ signoff/pending.
 
 The main job converts four stops (10, 38, 66 and 95 ns after the start, 100 ns reference window) with
 the whole macro on transistors and the logic in co-simulation, and prints DB, DC, the four results and
-their errors, and the supply power. It takes about 25 CPU minutes and 4 GB at tt, and leaves its log in
+their errors, and the supply power. It takes about 17 CPU minutes and 4 GB at tt, and leaves its log in
 build/convert_tt:
 
     make convert
@@ -99,7 +99,7 @@ build/convert_tt:
 Pick another corner with `CORNER=ss_cold` (tt, ss_hot, ss_cold or ff_cold).
 
 Run the tests (Python measurement tests, the Icarus test of the logic, the generated-file check and
-`signoff run` on every configuration in signoff/, about an hour on 8 cores):
+`signoff run` on every configuration in signoff/, about 36 minutes on 8 cores):
 
     make test
 
@@ -115,31 +115,32 @@ for CI, about 75 minutes on two cores (146 CPU minutes); the results are recorde
 
 ## Run table
 
-The figures below are from one `.ci/run` on a fresh clone of commit 35d5b43 with an empty HOME, on 8
-cores, where signoff/ring.toml and signoff/tdc.toml ran side by side with at most four simulations each
+The figures below are from one `.ci/run` on a fresh clone of commit b6ff0b4 with an empty HOME, on 8
+cores, where signoff/ring.toml and signoff/tdc.toml ran side by side with at most five simulations each
 at once (`SIGNOFF_JOBS`). The long runs' figures come from ngspice's rusage at the end of each log
-(elapsed time of a single-threaded run, so about its CPU time; memory as ngspice prints it in MB).
+(elapsed time of a single-threaded run, so about its CPU time; memory as ngspice prints it in MB); the
+checks' times are those that signoff prints.
 
 | Run | Time | Time points | Peak memory |
 |---|---|---|---|
-| whole of .ci/run | 3761 s wall, 227.9 CPU minutes of all runs (printed by CI) | | |
-| its signoff/ring.toml (DRC, LVS, extraction, ring row, fault) | about 100 s wall | | |
-| its spec check of signoff/tdc.toml (every bench at its corners, 30 dnl samples) | 3399 s wall | | |
-| its faults check (merge at four corners with the planted fault) | 346 s wall | | |
-| convert at tt | 1548 s | 12,005 | 3903 MB |
-| convert at ss_hot | 1154 s | 9,286 | 3903 MB |
-| convert at ss_cold | 1190 s | 9,870 | 3903 MB |
-| convert at ff_cold | 1961 s | 15,075 | 3903 MB |
-| ripple at tt | 1459 s | 12,392 | 3903 MB |
-| dnl, one sample at tt | 74 to 102 s | about 1,700 | 1498 MB |
-| lsb, merge, early and edges at four corners | 553, 972, 345 and 906 s in all | | 1355 to 2399 MB |
+| whole of .ci/run | 2155 s wall, 158.0 CPU minutes of all runs (printed by CI) | | |
+| its signoff/ring.toml (DRC, LVS, extraction, ring row, fault) | about 65 s of checks | | |
+| its spec check of signoff/tdc.toml (every bench at its corners, 30 dnl samples) | 1890 s wall | | |
+| its faults check (merge at four corners with the planted fault) | 257 s wall | | |
+| convert at tt | 998 s | 12,016 | 3903 MB |
+| convert at ss_hot | 737 s | 9,263 | 3903 MB |
+| convert at ss_cold | 756 s | 9,819 | 3903 MB |
+| convert at ff_cold | 1258 s | 15,032 | 3903 MB |
+| ripple at tt | 1005 s | 12,406 | 3903 MB |
+| dnl, one sample at tt | 62 to 70 s | about 1,700 | 1498 MB |
+| lsb, merge, early and edges at four corners | 291, 627, 287 and 819 s in all | | 1355 to 2400 MB |
 
-The 51 runs that end with rusage add up to 211 CPU minutes of the 227.9. Two figures of the plan are
-missed: CI took 62.7 minutes against 60, and convert at ff_cold took 1961 s against 25 CPU minutes. The
-run at ff_cold now takes fewer time points than before the ring was drawn (15,075 against 17,497), but each
-point cost 0.13 s against 0.086 in the previous CI run, with 6.3 Newton iterations a point against 5.7
-and 14 ms a load against 10. Part of it is the extraction's coupling capacitors: the lsb bench at ff_cold
-(`signoff sim`, with and without `--schematic`) rejects 28 % of its steps on the extracted ring against
-17 % on the schematic and costs 12 % more a time point. The rest is not explained yet; runs sharing the
-machine's memory bandwidth cost more a load. The ripple run started only
-when a convert run had ended, so it ran last on the critical path.
+The 51 runs that end with rusage add up to 146 CPU minutes of the 158.0. Against the plan's budgets, CI
+took 36 minutes (at most 60) and 158 CPU minutes (at most 260), convert at its slowest corner, ff_cold,
+21 CPU minutes and 3.9 GB (at most 25 and 4), and ripple 17 CPU minutes (at most 25). One budget is
+missed: a dnl sample took 62 to 70 s in CI against one minute (58 s with one other run on the machine).
+Two changes brought CI down from 62.7 minutes in the run before (doc/failures.rst, "Where the convert run
+spends its time"): convergence tolerances of 100 uV and 100 pA for every bench, which let more idle
+devices be bypassed, and five simulations at once instead of four, so that the ripple run starts beside
+the four convert runs. About three quarters of a convert run's time points fall in the 195 ns when the
+ring runs; the rest are the idle clock periods of the wake, the burst's set-up and the decode.
