@@ -295,6 +295,6 @@ at most one code: DC at ss_cold 909 against 910, and the errors at ss_cold +11, 
 against 0, +22, -66 and -55, and the third at ff_cold +12 against -43. A dnl sample still costs more than
 the plan's one minute in CI (58 s with one other run on the machine). A search of four steps over a
 window of 24 ps either side (3 ps at the end, against 2.5 ps after five steps over 40 ps) cost 55 to 61 s
-a sample (``signoff sim`` of the 30 samples, six at once, generator changed in a scratch copy, not kept),
+a sample (``signoff sim`` of the 30 samples, six at once, with the generator changed for that run and then restored),
 but moved the samples' DNL by up to 0.074 LSB (0.030 on average) and the worst to 0.553 against 0.528,
 so the search keeps its five steps and that budget stays missed.
