@@ -68,7 +68,8 @@ the fix now in the design and the test or run that covers it. No limit was eased
        because the lines' common mode ahead of the crossing is 0.72 V at a rising tap and 1.12 V at a
        falling one. With the redesigned unit the 30 mismatch samples give 0.26 to 0.54 LSB on the schematic
        ring (``signoff sim --samples 30``) and 0.28 to 0.53 on the extracted ring (the ``signoff run`` of
-       ``.ci/run`` at b6ff0b4, one sample over 0.5), so the row is still missed and pending. The search at ss_cold is not run.
+       ``.ci/run`` at b6ff0b4, one sample over 0.5), so the row is still missed and pending. The search
+       at ss_cold is not run.
    * - R7
      - major
      - At the slow corners one count exceeds the 100 ps agreement limit, so a model whose bin edges drift a
@@ -91,8 +92,8 @@ the fix now in the design and the test or run that covers it. No limit was eased
      - The calibration strobe and bank 3's strobe clear the start latch; the next DC follows done; the run
        ends at done; every transient has an explicit maximum step and saves only measured nets.
      - ``convert`` at every corner in CI; its CPU time per corner is in the README's run table. In the
-       ``.ci/run`` at b6ff0b4 it took 998 s at tt and 1258 s (21 CPU minutes) at ff_cold, within the later
-       25-minute budget of R13 and over the 15-minute budget of this row.
+       ``.ci/run`` at b6ff0b4 it took 998 s at tt and 1258 s (21 CPU minutes) at ff_cold on the extracted
+       ring, within the later 25-minute budget of R13 and over the 15-minute budget of this row.
    * - R10
      - major
      - Two ripple runs in series and an untallied CI reach several hundred core-minutes.
@@ -135,8 +136,8 @@ cases that held.
        where only clk_ref moves, and no idle transistors: the units lost their SR latches and the lap bits
        are static latches (``tdc_lapbit``), about 1,600 of the core's 6,000 transistors.
      - ``convert`` at every corner in CI, each log ending with ngspice's rusage; the README's run table.
-       In the ``.ci/run`` at b6ff0b4 the slowest corner, ff_cold, took 1258 s and 3903 MB, with the
-       convergence tolerances of ``signoff/tdc.toml`` (``doc/failures.rst``).
+       In the ``.ci/run`` at b6ff0b4 the slowest corner, ff_cold, took 1258 s and 3903 MB on the extracted
+       ring, with the convergence tolerances of ``signoff/tdc.toml`` (``doc/failures.rst``).
    * - R14
      - major
      - In that run done never rose before 5 us, so no interval came back.

@@ -261,8 +261,8 @@ over the 25 CPU minutes of the plan, and CI took 62.7 minutes against 60 (mended
 Where the convert run spends its time
 -------------------------------------
 
-A copy of the convert deck at ff_cold (written by ``signoff sim signoff/tdc.toml convert --corner ff_cold``,
-run by hand with a trace of the ring enable) shows where its 15,075 time points go: 5,900 in the 100 ns
+A copy of the convert deck at ff_cold on the extracted ring (written by ``signoff sim signoff/tdc.toml
+convert --corner ff_cold``, run by hand with a trace of the ring enable) shows where its 15,075 time points go: 5,900 in the 100 ns
 that the ring runs for the wake calibration, 5,735 in the 95 ns of the burst, and 3,450 (23 %) in the
 idle stretches, where each clk_ref period costs about 65 points (two edges, each about 20 points of
 switching in the first 0.4 ns and then a doubling step up to the 20 ns maximum). The decode alone, 24
@@ -277,14 +277,14 @@ integration and slowed the ring numerically: DC 1854 codes against 1833. A node 
 1235 s against 1465 s: 89,431 Newton iterations against 95,683, and 825 s of device evaluation against
 1028, since more idle devices are bypassed. DC and the four results stayed the same, except the third
 hit, which moved by one code (1209 to 1210). ``vntol=1e-3`` (run two at a time) saved about 5 % more and
-was not taken. On the lsb bench at tt the LSB stays 73.944 ps and on the early bench the path offset
+was not taken. Every figure in this paragraph is on the extracted ring. On the lsb bench at tt the LSB stays 73.944 ps and on the early bench the path offset
 11.812 codes; one dnl sample at tt costs the same 58 s with and without them (DNL 0.4305 and 0.4306 LSB).
 The two tolerances are set for every bench in signoff/tdc.toml and signoff/ring.toml ([spice] options).
 
 The rest is the machine: the whole-macro runs share its memory bandwidth, and five simulations run
 at once in CI (``SIGNOFF_JOBS``), which shortens the wall time but lengthens each run.
 
-In the ``.ci/run`` at b6ff0b4, with both changes, convert took 998, 737, 756 and 1258 s at tt, ss_hot,
+In the ``.ci/run`` at b6ff0b4 (extracted ring), with both changes, convert took 998, 737, 756 and 1258 s at tt, ss_hot,
 ss_cold and ff_cold (against 1548, 1154, 1190 and 1961 s at 35d5b43), ripple 1005 s (1459), one dnl
 sample 62 to 70 s (74 to 102) and the lsb runs 291 s in all (553). CI took 2155 s wall and 158 CPU
 minutes (3761 s and 227.9). Every run gained more there than the scratch runs showed (16 % for convert);
