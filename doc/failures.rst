@@ -262,12 +262,12 @@ Where the convert run spends its time
 -------------------------------------
 
 A copy of the convert deck at ff_cold on the extracted ring (written by ``signoff sim signoff/tdc.toml
-convert --corner ff_cold``, run by hand with a trace of the ring enable) shows where its 15,075 time points go: 5,900 in the 100 ns
-that the ring runs for the wake calibration, 5,735 in the 95 ns of the burst, and 3,450 (23 %) in the
-idle stretches, where each clk_ref period costs about 65 points (two edges, each about 20 points of
-switching in the first 0.4 ns and then a doubling step up to the 20 ns maximum). The decode alone, 24
-periods, takes 1,621. The same deck run by ``signoff sim`` alone on the machine took 1581 s, against
-1961 s in the CI run with other simulations beside it.
+convert --corner ff_cold``, run by hand with a trace of the ring enable) shows where its 15,075 time
+points go: 5,900 in the 100 ns that the ring runs for the wake calibration, 5,735 in the 95 ns of the
+burst, and 3,450 (23 %) in the idle stretches, where each clk_ref period costs about 65 points (two
+edges, each about 20 points of switching in the first 0.4 ns and then a doubling step up to the 20 ns
+maximum). The decode alone, 24 periods, takes 1,621. The same deck run by ``signoff sim`` alone on the
+machine took 1581 s, against 1961 s in the CI run with other simulations beside it.
 
 Scratch copies of that deck, three at a time, tried the solver's settings. Raising itl4 to 30 changed
 nothing (no step is rejected for want of convergence; every rejection is the truncation error).
@@ -277,24 +277,25 @@ integration and slowed the ring numerically: DC 1854 codes against 1833. A node 
 1235 s against 1465 s: 89,431 Newton iterations against 95,683, and 825 s of device evaluation against
 1028, since more idle devices are bypassed. DC and the four results stayed the same, except the third
 hit, which moved by one code (1209 to 1210). ``vntol=1e-3`` (run two at a time) saved about 5 % more and
-was not taken. Every figure in this paragraph is on the extracted ring. On the lsb bench at tt the LSB stays 73.944 ps and on the early bench the path offset
-11.812 codes; one dnl sample at tt costs the same 58 s with and without them (DNL 0.4305 and 0.4306 LSB).
-The two tolerances are set for every bench in signoff/tdc.toml and signoff/ring.toml ([spice] options).
+was not taken. Every figure in this paragraph is on the extracted ring. On the lsb bench at tt the LSB
+stays 73.944 ps and on the early bench the path offset 11.812 codes; one dnl sample at tt costs the same
+58 s with and without them (DNL 0.4305 and 0.4306 LSB). The two tolerances are set for every bench in
+signoff/tdc.toml and signoff/ring.toml ([spice] options).
 
 The rest is the machine: the whole-macro runs share its memory bandwidth, and five simulations run
 at once in CI (``SIGNOFF_JOBS``), which shortens the wall time but lengthens each run.
 
-In the ``.ci/run`` at b6ff0b4 (extracted ring), with both changes, convert took 998, 737, 756 and 1258 s at tt, ss_hot,
-ss_cold and ff_cold (against 1548, 1154, 1190 and 1961 s at 35d5b43), ripple 1005 s (1459), one dnl
-sample 62 to 70 s (74 to 102) and the lsb runs 291 s in all (553). CI took 2155 s wall and 158 CPU
-minutes (3761 s and 227.9). Every run gained more there than the scratch runs showed (16 % for convert);
-the scratch runs each had two others beside them, the CI runs four (and at the start the runs of
-signoff/ring.toml), so the bypassed devices likely saved memory traffic as well as evaluation, which
-these runs do not separate. The figures moved by at most one code: DC at ss_cold 909 against 910, and the
-errors at ss_cold +11, +64, +7 and +50 ps against 0, +22, -66 and -55, and the third at ff_cold +12
-against -43. A dnl sample still costs more than the plan's one minute in CI (58 s with one other run on
-the machine). A search of four steps over a window of 24 ps either side (3 ps at the end, against 2.5 ps
-after five steps over 40 ps) cost 55 to 61 s a sample (``signoff sim`` of the 30 samples, six at once,
+In the ``.ci/run`` at b6ff0b4 (extracted ring), with both changes, convert took 998, 737, 756 and 1258 s
+at tt, ss_hot, ss_cold and ff_cold (against 1548, 1154, 1190 and 1961 s at 35d5b43), ripple 1005 s
+(1459), one dnl sample 62 to 70 s (74 to 102) and the lsb runs 291 s in all (553). CI took 2155 s wall
+and 158 CPU minutes (3761 s and 227.9). Every run gained more there than the scratch runs showed (16 %
+for convert); the scratch runs each had two others beside them, the CI runs four (and at the start the
+runs of signoff/ring.toml), so the bypassed devices likely saved memory traffic as well as evaluation,
+which these runs do not separate. The figures moved by at most one code: DC at ss_cold 909 against 910,
+and the errors at ss_cold +11, +64, +7 and +50 ps against 0, +22, -66 and -55, and the third at ff_cold
++12 against -43. A dnl sample still costs more than the plan's one minute in CI (58 s with one other run
+on the machine). A search of four steps over a window of 24 ps either side (3 ps at the end, against 2.5
+ps after five steps over 40 ps) cost 55 to 61 s a sample (``signoff sim`` of the 30 samples, six at once,
 with the generator changed for that run and then restored), but moved the samples' DNL by up to 0.074 LSB
 (0.030 on average) and the worst to 0.553 against 0.528, so the search keeps its five steps and that
 budget stays missed.

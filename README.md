@@ -138,11 +138,11 @@ checks' times are those that signoff prints.
 The 51 runs that end with rusage add up to 146 CPU minutes of the 158.0. Against the plan's budgets, CI
 took 36 minutes (at most 60) and 158 CPU minutes (at most 260), convert at its slowest corner, ff_cold,
 21 CPU minutes and 3.9 GB (at most 25 and 4), and ripple 17 CPU minutes (at most 25). One budget is
-missed: a dnl sample took 62 to 70 s in CI against one minute (58 s with one other run on the machine);
-a shorter search met it (`signoff sim` of the 30 samples on the extracted ring) but moved the DNL figures
-by up to 0.074 LSB, so it was not taken.
-Two changes brought CI down from 62.7 minutes in the run before (doc/failures.rst, "Where the convert run
-spends its time"): convergence tolerances of 100 uV and 100 pA for every bench, which let more idle
-devices be bypassed, and five simulations at once instead of four, so that the ripple run starts beside
-the four convert runs. About three quarters of a convert run's time points fall in the 195 ns when the
-ring runs (a traced copy of the ff_cold deck on the extracted ring, doc/failures.rst); the rest are the idle clock periods of the wake, the burst's set-up and the decode.
+missed: a dnl sample took 62 to 70 s in CI against one minute (58 s with one other run on the machine); a
+shorter search met it (`signoff sim` of the 30 samples on the extracted ring) but moved the DNL figures
+by up to 0.074 LSB, so it was not taken. Two changes brought CI down from 62.7 minutes in the run before
+(doc/failures.rst, "Where the convert run spends its time"): convergence tolerances of 100 uV and 100 pA
+for every bench, which let more idle devices be bypassed, and five simulations at once instead of four,
+so that the ripple run starts beside the four convert runs. About three quarters of a convert run's time
+points fall in the 195 ns when the ring runs (a traced copy of the ff_cold deck on the extracted ring,
+doc/failures.rst); the rest are the idle clock periods of the wake, the burst's set-up and the decode.
