@@ -15,7 +15,8 @@ TDC_SETTLE   ?= 24
 
 LOGIC_RTL    := rtl/tdc_ctrl.sv
 COSIM_VVP    := build/cosim/tdc_ctrl_cosim.vvp
-LOGIC_TB     := tests/logic/tdc_core_stub.sv tests/logic/tdc_ctrl_tb.sv
+LOGIC_TB     := model/tdc_core_model.sv tests/logic/tdc_core_harness.sv tests/logic/tdc_ctrl_tb.sv
+LOGIC_PARAMS := tests/cases/logic/uniform.params
 LOGIC_TB_VVP := build/logic/tdc_ctrl_tb.vvp
 
 .PHONY: cosim test-logic
@@ -34,7 +35,7 @@ $(LOGIC_TB_VVP): $(LOGIC_RTL) $(LOGIC_TB)
 
 # Run the testbench; every failed case must be a listed miss
 test-logic: $(LOGIC_TB_VVP)
-	$(VVP) -n $< | tee build/logic/tdc_ctrl_tb.log
+	$(VVP) -n $< +tdc_params=$(LOGIC_PARAMS) | tee build/logic/tdc_ctrl_tb.log
 	python3 scripts/check_misses.py build/logic/tdc_ctrl_tb.log tests/logic/misses.txt
 
 .DEFAULT_GOAL := $(LOGIC_DEFAULT_GOAL)

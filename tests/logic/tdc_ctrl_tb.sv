@@ -34,10 +34,9 @@ module tdc_ctrl_tb;
         .N_OFFSET(N_OFFSET)
     ) dut (.*);
 
-    tdc_core_stub #(
-        .LSB_PS(LSB_PS),
-        .OFFSET(N_OFFSET)
-    ) core (.*);
+    // The model reads the uniform ring of tests/cases/logic/uniform.params (+tdc_params), whose
+    // path offset matches N_OFFSET
+    tdc_core_harness core (.*);
 
     // Case bookkeeping
     int passed = 0;
@@ -136,7 +135,8 @@ module tdc_ctrl_tb;
         halt_time = $realtime;
         run_before_halt = core.run;
         if (cal) halts_in_calibration++;
-        #0.001;
+        // The ring stops a few gate delays after halt
+        #2;
         run_after_halt    = core.run;
         strobe_after_halt = core.strobe;
     end

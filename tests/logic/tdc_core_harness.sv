@@ -1,15 +1,11 @@
-// Behavioural stand-in for the analog core
+// Converter model with the testbench's disturbances and records
 
 `timescale 1ns / 1ps
 
-module tdc_core_stub #(
-    parameter real LSB_PS     = 47.3,
-    parameter int  OFFSET     = 0,
-    parameter int  TICK_A     = 45,
-    parameter int  TICK_B     = 15,
-    parameter int  SETTLE     = 24,
-    parameter int  HOLD_CODES = 100,
-    parameter real ARM_NS     = 0.2
+module tdc_core_harness #(
+    parameter int TICK_A = 45,
+    parameter int TICK_B = 15,
+    parameter int SETTLE = 24
 ) (
     input  logic        clk_ref,
     input  logic        start_pin,
@@ -27,43 +23,67 @@ module tdc_core_stub #(
     output logic [52:0] bank3
 );
 
-    localparam int  LAP           = 62;
-    localparam real STOP_DELAY_NS = OFFSET * LSB_PS / 1000.0;
+    localparam int LAP = 62;
 
-    // Knobs and records for the testbench
+    logic        model_busy;
+    logic [52:0] model_bank [4];
+
+    tdc_core_model model (
+        .clk_ref(clk_ref),
+        .start_pin(start_pin),
+        .stop_pin(stop_pin),
+        .cal(cal),
+        .en_start(en_start),
+        .en_stop(en_stop),
+        .clear(clear),
+        .halt(halt),
+        .busy(model_busy),
+        .strobe(strobe),
+        .bank0(model_bank[0]),
+        .bank1(model_bank[1]),
+        .bank2(model_bank[2]),
+        .bank3(model_bank[3])
+    );
+
+    // Disturbances set by the testbench
+    // code_adjust and bubble replace a bank's word with one for the adjusted
+    // code, cal_adjust does so for the calibration capture, and busy_hold keeps
+    // busy set for that long after the next clear.
     int      code_adjust [4];
     int      bubble [4];
     int      cal_adjust;
     realtime busy_hold;
-    realtime busy_release;
+
+    // Records for the testbench
     int      captured_code [4];
     int      starts;
     int      pin_starts;
     int      refused_starts;
     int      stops;
+    realtime busy_release;
+    logic    run;
+    logic    held;
     int      seed;
-    int      token;
-    realtime ring_start;
-    realtime hold_until;
 
-    logic [52:0] bank [4];
-    logic        run;
+    logic [52:0] word [4];
+    logic [3:0]  disturbed;
     logic        start_low_seen, stop_low_seen;
     wire         start_source = cal ? clk_ref : start_pin;
     wire         stop_source  = cal ? clk_ref : stop_pin;
 
-    // Read each bank as zeros while its strobe is low, as the precharged units do
-    assign bank0 = strobe[0] ? bank[0] : '0;
-    assign bank1 = strobe[1] ? bank[1] : '0;
-    assign bank2 = strobe[2] ? bank[2] : '0;
-    assign bank3 = strobe[3] ? bank[3] : '0;
+    assign run   = model.running;
+    assign busy  = model_busy || held;
+    assign bank0 = !strobe[0] ? '0 : disturbed[0] ? word[0] : model_bank[0];
+    assign bank1 = !strobe[1] ? '0 : disturbed[1] ? word[1] : model_bank[1];
+    assign bank2 = !strobe[2] ? '0 : disturbed[2] ? word[2] : model_bank[2];
+    assign bank3 = !strobe[3] ? '0 : disturbed[3] ? word[3] : model_bank[3];
 
     initial begin
         for (int i = 0; i < 4; i++) begin
             code_adjust[i]   = 0;
             bubble[i]        = 0;
             captured_code[i] = 0;
-            bank[i]          = '0;
+            word[i]          = '0;
         end
         cal_adjust     = 0;
         busy_hold      = 0.0;
@@ -72,13 +92,9 @@ module tdc_core_stub #(
         pin_starts     = 0;
         refused_starts = 0;
         stops          = 0;
+        held           = 1'b0;
+        disturbed      = '0;
         seed           = 20240611;
-        token          = 0;
-        run            = 1'b0;
-        busy           = 1'b0;
-        strobe         = 4'b0;
-        ring_start     = 0.0;
-        hold_until     = 0.0;
         start_low_seen = 1'b0;
         stop_low_seen  = 1'b0;
     end
@@ -102,9 +118,9 @@ module tdc_core_stub #(
         defect = phase <= 31 ? phase : phase - 31;
         if (defect >= 1 && defect <= 30) begin
             if (bubble_kind == 1) begin
-                swap             = thermo[defect - 1];
+                swap               = thermo[defect - 1];
                 thermo[defect - 1] = thermo[defect];
-                thermo[defect]   = swap;
+                thermo[defect]     = swap;
             end else if (bubble_kind == 2) begin
                 thermo[defect] = !thermo[defect];
             end
@@ -120,7 +136,19 @@ module tdc_core_stub #(
         return {count_b[10:0], count_a[10:0], thermo ^ 31'h2AAA_AAAA};
     endfunction
 
-    // Edge-armed gates
+    // Take each capture, disturbed where asked
+    for (genvar bank = 0; bank < 4; bank++) begin : capture
+        always @(posedge strobe[bank]) begin
+            int adjust;
+            adjust = code_adjust[bank] + (cal ? cal_adjust : 0);
+            captured_code[bank] = model.code[bank] + adjust;
+            disturbed[bank] = adjust != 0 || bubble[bank] != 0;
+            if (disturbed[bank])
+                word[bank] = make_word(captured_code[bank] < 0 ? 0 : captured_code[bank], bubble[bank]);
+        end
+    end
+
+    // Count the gate edges as the core's gates take them
     always @(en_start or start_source)
         if (!en_start) start_low_seen = 1'b0;
         else if (!start_source) start_low_seen = 1'b1;
@@ -129,81 +157,32 @@ module tdc_core_stub #(
         if (!en_stop) stop_low_seen = 1'b0;
         else if (!stop_source) stop_low_seen = 1'b1;
 
-    // Start gate, start latch and busy latch
-    // Both latches set ARM_NS after the edge, so the logic samples busy low at
-    // the edge of an accepted start.
     always @(posedge start_source)
         if (en_start && start_low_seen && !busy && !clear) begin
-            starts = starts + 1;
-            if (!cal)
-                pin_starts = pin_starts + 1;
-            ring_start = $realtime;
-            #(ARM_NS);
-            if (!clear) begin
-                busy = 1'b1;
-                run  = !halt;
-            end
+            starts++;
+            if (!cal) pin_starts++;
         end else if (!cal) begin
-            refused_starts = refused_starts + 1;
+            refused_starts++;
         end
 
-    // Stop gate and stop delay
-    // The stop delay is OFFSET codes long, so a stop that leads the start by
-    // less than the stop delay less ARM_NS still finds the steering armed.
     always @(posedge stop_source)
-        if (en_stop && stop_low_seen) begin
-            stops = stops + 1;
-            fork
-                steer();
-            join_none
-        end
+        if (en_stop && stop_low_seen) stops++;
 
-    task automatic steer;
-        #(STOP_DELAY_NS);
-        if (run && !clear && token < 4 && $realtime >= hold_until) capture();
-    endtask
-
-    task automatic capture;
-        int code;
-        code = $rtoi(($realtime - ring_start) * 1000.0 / LSB_PS) + code_adjust[token];
-        if (cal)
-            code = code + cal_adjust;
-        captured_code[token] = code;
-        bank[token] = make_word(code < 0 ? 0 : code, bubble[token]);
-        strobe[token] = 1'b1;
-        hold_until = $realtime + HOLD_CODES * LSB_PS / 1000.0;
-        token = token + 1;
-        if (token == 4 || cal)
-            run = 1'b0;
-    endtask
-
-    // Halt stops the ring and leaves the strobes set
-    always @(posedge halt)
-        run = 1'b0;
-
-    // Clear
-    // A busy_hold set by the testbench keeps busy set for that long after the
-    // next clear, as a busy latch that releases late.
-    always @(posedge clear) begin
-        run        = 1'b0;
-        strobe     = 4'b0;
-        token      = 0;
-        hold_until = 0.0;
+    // Hold busy after a clear
+    always @(posedge clear)
         if (busy_hold > 0.0) begin
+            held = 1'b1;
             fork
                 release_busy();
             join_none
-        end else begin
-            busy = 1'b0;
         end
-    end
 
     task automatic release_busy;
         realtime delay;
         delay = busy_hold;
         busy_hold = 0.0;
         #(delay);
-        busy = 1'b0;
+        held = 1'b0;
         busy_release = $realtime;
     endtask
 
