@@ -73,9 +73,13 @@ crossings: all
 	echo "logs: $(CROSSINGS_OUT)/cases.log $(CROSSINGS_OUT)/corners.log"; \
 	exit $$status
 
-# Redraw doc/corners.png from the last signoff run
+# Redraw the datasheet plots in doc/ from the last signoff run of signoff/tdc.toml
+VALUES ?= build/signoff/tdc/spec/values.csv
+PLOTS ?= lsb_power interval_errors inl dnl
+RUN ?=
+
 plot: deps
-	$(PYTHON) scripts/plot_results.py build/signoff/tdc/spec/values.csv
+	$(PYTHON) scripts/plot_datasheet.py $(VALUES) --plots $(PLOTS) $(if $(RUN),--run "$(RUN)")
 
 sim: all
 	$(SIGNOFF) sim signoff/tdc.toml $(BENCH) --corner $(CORNER)
