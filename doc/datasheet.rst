@@ -1,17 +1,38 @@
-Datasheet
-=========
+AreaRangeTDC datasheet
+======================
 
-The macro converts the delay from a start edge to up to four stop edges into four intervals in
-picoseconds. A 31-stage ring runs from the start edge, each accepted stop freezes the ring phase and
-both lap counts in the next capture bank, and the control logic divides each fine count DB by the
-count DC of one reference period: T = DB x T_ref / DC. You get the interval in ps on ``result0`` to
-``result3`` with ``valid`` set, after ``done`` rises.
+AreaRangeTDC is a four-hit time-to-digital converter macro on SKY130 for an automotive lidar receiver.
+It measures the time from a start edge to each of up to four stop edges and returns every interval in
+picoseconds, over a range of one reference period (1000 ns with the 1 MHz reference clock). The macro
+shares its 1.62 to 1.98 V supply with noisy digital logic, and it calibrates itself against the
+reference clock instead of regulating its supply.
+
+Design
+------
+
+A start edge enables a free-running, unregulated ring of 31 single-ended stages, a NAND2 followed by 30
+inverters. Every stage drives a tap buffer with two lines that switch together, t through an inverter
+and c through a transmission gate, so the phase of the ring can be read to one of 62 codes a lap. One
+code (LSB) is the mean stage delay. Two ripple lap counters of TSPC stages, copies A and B, count the
+laps. They are clocked half a lap apart, so one copy has always settled when a stop arrives.
+
+Each stop passes a Schmitt-trigger receiver, an edge-armed gate and a stop delay of ring-like stages into
+the steering. A one-hot token in the steering strobes capture banks 0 to 3 in turn. A bank holds 31
+StrongARM units, each comparing t_k against c_k, and a static latch for every bit of both lap copies,
+and it holds its capture for as long as its strobe stays high. After each accepted stop the steering
+ignores the stop pin for four half-lap ticks, so a second edge close behind the first is merged.
+
+The control logic ``tdc_ctrl`` (SystemVerilog, clocked by ``clk_ref``) decodes each capture into a
+fine count DB in codes. With the same paths it counts one ``clk_ref`` period as the reference count DC,
+and it returns each interval as T = DB x T_ref / DC. The stage delay cancels in the ratio, so process,
+supply and temperature cancel to first order.
 
 Pins
 ----
 
 .. list-table::
    :header-rows: 1
+   :widths: 25 10 65
 
    * - Pin
      - Direction
@@ -21,69 +42,331 @@ Pins
      - 1.62 to 1.98 V, shared with digital logic
    * - start
      - in
-     - a rising edge starts a conversion while ``ready`` is high
+     - a rising edge starts a burst while ``ready`` is high
    * - stop
      - in
-     - rising edges; the first four accepted are converted
+     - rising edges, of which the first four accepted are converted
    * - clk_ref
      - in
-     - reference clock, 1 MHz in the product (T_ref = 1000 ns), 10 MHz in the benches (100 ns)
+     - reference clock, whose period is T_ref
    * - rst_n
      - in
-     - asynchronous reset, active low; its release starts the wake calibration
+     - asynchronous reset, active low, whose release starts the wake calibration
    * - result0 to result3 [19:0]
      - out
-     - intervals in ps
+     - intervals in ps, rounded to the nearest ps, zero for a hit that is not valid
    * - valid[3:0]
      - out
-     - the hit was captured and lies in range (0 <= DB < DC)
+     - hit k was captured and lies in range (0 <= DB < DC)
    * - done
      - out
-     - results updated; held until the next burst starts
+     - the results of the last burst are ready
    * - ready
      - out
-     - armed for a start; low at once while a burst is under way (busy)
+     - armed for a start, low as soon as a start is accepted
    * - dc[15:0]
      - out
-     - reference count used by the last division
+     - reference count DC of the last calibration
    * - status[4:0]
      - out
-     - bit 0 a start while busy or not ready, bit 1 a hit at or past the range (DB >= DC), bit 2 fewer
-       than four hits, bit 3 divide guard, bit 4 a stop before the start (DB < 0)
+     - status bits of the last burst and calibration (see Status bits)
+
+The logic takes its constants as parameters of ``tdc_ctrl``. You must set T_REF_PS to your ``clk_ref``
+period and N_OFFSET to 12, because the RTL defaults to 0 for N_OFFSET.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Parameter
+     - Value
+     - Meaning
+   * - T_REF_PS
+     - 1000000 (1 MHz), 100000 in the benches (10 MHz)
+     - ``clk_ref`` period in ps, below 1048576
+   * - N_OFFSET
+     - 12
+     - designed path offset in codes, subtracted from DB and DC
+   * - TICK_A, TICK_B
+     - 45, 15
+     - codes at which lap copies A and B tick
+   * - SETTLE
+     - 24
+     - codes that a lap copy may take to settle after its tick
 
 Operation
 ---------
 
-The release of ``rst_n`` runs the wake calibration. The logic routes ``clk_ref`` into both path gates,
-passes one rising edge to the start path and the next to the stop path, and bank 0 captures DC. The
-calibration strobe clears the start latch, so the ring stops at once. The gate enables change only
-while ``clk_ref`` is low, so each gate passes whole clock pulses. The logic then asserts the clear and
-raises ``ready`` once its synchronised copies of busy and of the start pin both read low.
+Wake calibration
+~~~~~~~~~~~~~~~~
 
-A start edge sets the start latch, which enables the ring and the steering, and the busy latch. While
-busy is set the start gate passes no edge and the ``ready`` pin is low, and busy, not the start latch,
-tells the logic that a burst has begun. Each stop reaches the strobe latches through a stop delay of ten
-ring-like stages, so a stop that follows the start by 0.2 ns is still accepted. The strobe latch of the
-bank that holds the token decides alone whether a stop is accepted, and the token moves on. Further
-stops are ignored for four half-lap ticks (92 to 124 codes), so a stop 2 ns behind another is merged.
-Only an accepted stop starts a hold-off, because the hold-off flag is set by the strobe latches.
-The fourth strobe clears the start latch. Otherwise the burst ends at the range timeout, the
-``clk_ref`` edge at which the logic's synchronised busy first reads high, one to two reference periods
-after the start, where the logic raises halt, which stops the ring. The strobes hold their banks until
-the logic has read them. Every gate fires only on a rising edge that follows a low seen while armed,
-so a pin that is already high when its gate opens gives no edge.
+Release ``rst_n`` with ``clk_ref`` running. The logic routes ``clk_ref`` into both path gates, passes one
+rising edge to the start path and the next to the stop path, and bank 0 captures DC. The calibration
+strobe stops the ring at once. The logic then clears the banks and raises ``ready``, but only while its
+synchronised copy of the start pin is low, so a start that is already high gives no edge.
 
-The logic decodes each bank from the defect position and polarity of the phase snapshot and the lap
-copy that had settled, and subtracts the designed path offset N_OFFSET = 12 codes from DB and DC alike.
-After the last bank has been read it asserts the clear, which releases the banks and busy. A hit is
-valid only when 0 <= DB < DC. The four 20-bit divider lanes then run in 20 clock cycles, ``done``
-rises and the next DC is measured.
+Burst
+~~~~~
 
-A stop that leads the start by less than the stop delay less the start-to-armed time reaches an armed
-steering and is captured. It decodes below zero and is returned invalid with status bit 4. On the
-extracted ring (the ``early`` bench in the ``signoff run`` of ``.ci/run``) a stop 0.5 ns ahead of the
-start is ignored at ff_cold and captured at code 5 at tt, 7 at ss_hot and 8 at ss_cold, all below
-N_OFFSET, so such a stop never returns a valid result.
+Drive a rising edge on ``start`` while ``ready`` is high. The start sets the start latch, which enables
+the ring and the steering, and the busy latch, which forces ``ready`` low and closes the start gate until
+the logic clears it after the decode. A start while ``ready`` is low is ignored and sets status bit 0.
+
+Each rising edge on ``stop`` that follows the start is accepted by the bank that holds the token, and
+the token moves on. Stops during the hold-off after an accepted stop are ignored. Every gate fires only
+on a rising edge that follows a low seen while it was armed, so a stop pin that is still high when the
+hold-off ends gives no edge.
+
+The burst ends at the fourth accepted stop, whose strobe stops the ring. A fifth stop is ignored.
+Otherwise the burst ends at the range timeout, where the logic raises halt, which closes the stop path
+and stops the ring. The banks that did capture keep their counts.
+
+Decode and results
+~~~~~~~~~~~~~~~~~~
+
+The logic decodes each bank while its strobe still holds it. The phase snapshot gives 0 to 61, the
+phase selects the lap copy that had settled, and DB = 62 x lap + phase - N_OFFSET. A hit is valid only
+when 0 <= DB < DC, so no result wraps. The four divider lanes then run in parallel for 20 ``clk_ref``
+cycles against the DC from before the burst, and ``done`` rises. Read ``result0`` to ``result3``,
+``valid`` and ``status`` after ``done`` rises and before your next start.
+
+After ``done`` the logic measures DC again, so every burst is divided by a count taken shortly before
+it, and ``dc`` changes a few periods after ``done``. Then ``ready`` rises for the next burst.
+
+Status bits
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - Bit
+     - Set when
+     - Cleared
+   * - 0
+     - a start came while ``ready`` was low
+     - at the next accepted start
+   * - 1
+     - a hit lay at or past the range (DB >= DC)
+     - at the next accepted start
+   * - 2
+     - fewer than four stops were captured
+     - at the next accepted start
+   * - 3
+     - the calibration gave no usable DC (``dc`` reads 0 and no hit is valid)
+     - at the next good calibration
+   * - 4
+     - a stop before the start was captured (DB < 0)
+     - at the next accepted start
+
+Stop before the start
+~~~~~~~~~~~~~~~~~~~~~
+
+The stop delay lets a stop that follows the start closely still be accepted, and it opens a short window
+in which a stop that leads the start is captured as well. Such a hit decodes below zero and is returned
+invalid with status bit 4, and its hold-off still follows. On the extracted ring (the ``early`` bench in
+the CI run at b6ff0b4) a stop 0.5 ns ahead of the start is ignored at ff_cold and captured at code 5 at
+tt, 7 at ss_hot and 8 at ss_cold, all below N_OFFSET, so it never returns a valid result. The far edge
+of the window has not been measured.
+
+Timing
+------
+
+Codes convert to time with the LSB of the corner (see the lsb row under Specification).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - ``clk_ref``
+     - 1 MHz in the product (T_ref = 1000 ns), 10 MHz in the transistor benches (T_ref = 100 ns)
+   * - Range
+     - 0 to T_ref after the start. A later hit is returned invalid with status bit 1.
+   * - Resolution
+     - one LSB, results in steps of 1 ps
+   * - Hold-off after an accepted stop
+     - 92 to 124 codes (four half-lap ticks), so a stop 2 ns behind an accepted one is merged
+   * - Rearm, accepted stop to the next bank armed
+     - at most 24.8 ns
+   * - Start to armed
+     - a stop 0.2 ns after the start is accepted
+   * - Stop-before-start window
+     - a stop 0.5 ns ahead of the start is ignored or returned invalid with status bit 4
+   * - Range timeout (halt)
+     - second rising ``clk_ref`` edge after the start, 1 to 2 periods
+   * - ``done`` after the start
+     - 30 to 31 ``clk_ref`` periods, at the 31st rising edge
+   * - Results held
+     - from ``done`` until the decode of the next burst. ``done`` and ``valid`` fall at the third
+       rising edge after the next accepted start.
+   * - ``ready`` after ``done``
+     - about 10 ``clk_ref`` periods, for the calibration
+   * - ``ready`` after the release of ``rst_n``
+     - about 12 ``clk_ref`` periods
+
+The clock counts come from the sequence of ``tdc_ctrl``. The rearm time, start-to-armed time and window
+are held by rows of the specification at every corner, and their figures are in the table below.
+
+Specification
+-------------
+
+Each row below is checked by ``signoff run signoff/tdc.toml``. The rows of the specification are locked
+in ``signoff/tdc.limits.toml``, and the design's own rows, marked own, are in ``signoff/tdc.toml``. The
+corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V,
+-40 C). Every figure is from the CI run on a fresh clone of commit b6ff0b4 (``.ci/run``), as given in
+the README's results table. Its source is the extracted ring (Magic, capacitance only) with the other
+blocks from their schematics and estimated wire loads, and with the logic co-simulated in the whole-macro
+benches. A range gives the least and greatest figure over the corners.
+
+The dnl row is missed. Its worst sample gives 0.528 LSB, and 1 of the 30 samples is over 0.5 LSB. The
+rows whose bench is not built yet have not been run. These rows stand in ``signoff/pending`` with their
+reasons, and no release is cut while any of them does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 20 12 14 10
+
+   * - Row
+     - Limit
+     - Figure
+     - Corners
+     - Source
+     - Bench
+   * - lsb: mean stage delay of the loaded ring
+     - at most 200 ps
+     - 54.4 ps (ff_cold) to 109.8 ps (ss_cold), 73.9 ps at tt
+     - all four
+     - extracted ring
+     - lsb
+   * - lsb_typical: the same at typical (stretch, gates nothing)
+     - at most 80 ps
+     - 73.9 ps
+     - tt
+     - extracted ring
+     - lsb
+   * - startup: exactly one edge circulates after a supply ramp and from rest
+     - 1 (yes)
+     - 1
+     - all four
+     - extracted ring
+     - lsb
+   * - function_typical: results returned for the four stops, whole macro
+     - exactly 4
+     - 4
+     - tt
+     - extracted ring
+     - convert
+   * - function: the same at every corner
+     - exactly 4
+     - 4
+     - all four
+     - extracted ring
+     - convert
+   * - interval_error: error of each interval (10, 38, 66, 95 ns), 100 ns window
+     - -600 to +600 ps
+     - -74 to +64 ps
+     - all four
+     - extracted ring
+     - convert
+   * - merge: a stop 2 ns after an accepted stop strobes no bank and leaves the first capture intact
+     - 1 (yes)
+     - 1
+     - all four
+     - extracted ring
+     - merge
+   * - rearm: hold-off from an accepted stop until the next bank is armed
+     - at most 24.8 ns
+     - 8.1 to 16.2 ns (worst of two placements)
+     - all four
+     - extracted ring
+     - merge
+   * - ripple: error of each interval with 30 mV peak-to-peak at 10 MHz on the supply
+     - -1000 to +1000 ps
+     - -111 to +370 ps
+     - tt
+     - extracted ring
+     - ripple
+   * - dnl: largest DNL of the fine code under mismatch, 30 samples
+     - at most 0.5 LSB
+     - missed, worst 0.528 LSB, 1 of 30 samples over 0.5
+     - tt
+     - extracted ring
+     - dnl
+   * - power: supply power over the conversion of the four stops
+     - at most 1500 uW
+     - 1473.7 uW
+     - tt
+     - extracted ring
+     - convert
+   * - inl: largest INL over 0 to 1000 ns, 1000 ns window
+     - at most 2 LSB
+     - not yet run
+     - all four
+     - model
+     - model
+   * - model_agreement: model result less transistor result, each of the four intervals
+     - -100 to +100 ps
+     - not yet run
+     - all four
+     - model and extracted ring
+     - convert
+   * - logic_bench: failed checks of the self-checking bench around the model
+     - 0
+     - not yet run
+     - tt (no process corner)
+     - model
+     - logic
+   * - logic_reset: outputs still unknown after reset, in Icarus
+     - 0
+     - not yet run
+     - tt (no process corner)
+     - RTL
+     - logic
+   * - setup_slack: worst setup slack of the routed logic
+     - at least 0 ns
+     - not yet run
+     - slow and fast Liberty, 5 % derate
+     - routed logic
+     - flow
+   * - hold_slack: worst hold slack of the routed logic
+     - at least 0 ns
+     - not yet run
+     - slow and fast Liberty, 5 % derate
+     - routed logic
+     - flow
+   * - route_violations: detailed-routing violations of the logic
+     - 0
+     - not yet run
+     - tt (no process corner)
+     - routed logic
+     - flow
+   * - edge_arming (own): a start held high across the arming, a stop high around the start and a 15 ns wide
+       stop give no false edge
+     - 1 (yes)
+     - 1
+     - all four
+     - extracted ring
+     - edges
+   * - early_stop (own): a stop 0.2 ns after the start is accepted
+     - 1 (yes)
+     - 1
+     - all four
+     - extracted ring
+     - early
+   * - stop_before_start (own): a stop 0.5 ns ahead of the start is ignored or decodes below zero
+     - 1 (yes)
+     - 1
+     - all four
+     - extracted ring
+     - early
+   * - path_offset (own): stop path less start path, after N_OFFSET
+     - -1 to +1 LSB
+     - -0.91 to +0.04 LSB
+     - all four
+     - extracted ring
+     - early
 
 Ring layout
 -----------
@@ -148,12 +431,28 @@ on from the start, gives 73.87 ps in the same run as the DRC and LVS results abo
 The same lsb command at the other corners gives 109.8 ps and 410 uA at ss_cold and 54.4 ps and 1020 uA
 at ff_cold on the extracted ring, which starts with one circulating edge at all three corners.
 
-Figures
--------
+Plots
+-----
 
-The measured figures, each with the bench and corner that made it, are in the README's results table.
-The plot below shows the LSB, the worst rearm time and the largest of the four interval errors at each
-corner, with the extracted ring, in the ``signoff run`` of ``.ci/run``. It is drawn by
-``scripts/plot_results.py`` (``make plot``) from that run's ``build/signoff/tdc/spec/values.csv``.
+``make plot`` draws the plots with ``scripts/plot_datasheet.py`` from the ``spec/values.csv`` that a
+sign-off run leaves in ``build/signoff/tdc``, and titles each plot with the run and the source that it
+was drawn from. It draws nothing and fails when a row, a corner or a file that it needs is missing or
+cannot be read.
 
-.. image:: corners.png
+.. figure:: lsb_power.png
+
+   The LSB at each corner against its 200 ps limit and the 80 ps stretch at tt, and the supply power at
+   tt against its limit. Drawn from the figures of the README's results table for the CI run at b6ff0b4
+   (``tests/cases/plots/ci_b6ff0b4/values.csv``), on the extracted ring with the other blocks from their
+   schematics.
+
+.. figure:: interval_errors.png
+
+   The four interval errors at each corner against the limit of 600 ps either way, drawn from the same
+   figures of the CI run at b6ff0b4 on the extracted ring with the other blocks from their schematics.
+
+Two more plots are not drawn yet. ``dnl.png`` will show the worst DNL of each of the 30 mismatch samples
+at tt against 0.5 LSB, from the dnl row of a sign-off run. The README keeps only the range of the 30
+samples of the run at b6ff0b4, so it is drawn at the next run. ``inl.png`` will show the INL of the
+model over 0 to 1000 ns at each corner against 2 LSB, from the ``model/<corner>/inl.csv`` that the
+model bench writes beside ``values.csv``. It waits for the model, which is not built yet.

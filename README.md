@@ -81,6 +81,9 @@ listed with their reasons in signoff/pending, which CI prints: the DNL, the real
 rows, the logic's own bench and flow, and two of the four planted faults. The crossings and the corner
 cases that CI leaves out run with `make crossings`, and their record is in doc/crossings.rst.
 
+The datasheet, doc/datasheet.rst, is the guide for integrating the macro. It gives the pins, the
+operation and the timing, every row of the specification with the figures above, and the plots.
+
 ## Using it
 
 You need the tools of this machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys,
@@ -106,6 +109,20 @@ Run the tests (Python measurement tests, the Icarus test of the logic, the gener
 Run one bench at one corner while you design, for example the merge and rearm bench at tt:
 
     make sim BENCH=merge CORNER=tt
+
+Redraw the datasheet's plots in doc/ from the last `signoff run signoff/tdc.toml`. The plots read
+build/signoff/tdc/spec/values.csv, and the INL plot also reads the model bench's model/<corner>/inl.csv
+beside it. Name the run for the plots' titles with RUN:
+
+    make plot RUN="CI run at <commit>"
+
+The model bench is not built yet, so draw the other plots alone with
+`PLOTS="lsb_power interval_errors dnl"`. The target fails and draws nothing when a row, a corner or a
+file that a plot needs is missing or unreadable. The committed doc/lsb_power.png and
+doc/interval_errors.png are drawn from the figures of the results table above, typed into
+tests/cases/plots/ci_b6ff0b4/values.csv:
+
+    make plot VALUES=tests/cases/plots/ci_b6ff0b4/values.csv PLOTS="lsb_power interval_errors" RUN="CI run at b6ff0b4 (README results table)"
 
 Run the crossings that CI leaves out (ff at 125 C at both supply ends, sf and fs, the passive corners
 against typical transistors) and the corner cases of the design review that are too long or too narrow
