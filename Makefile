@@ -11,7 +11,7 @@ GENERATED := benches/convert.sp benches/ripple.sp benches/timeout.sp benches/dnl
 
 include mk/logic.mk
 
-.PHONY: all deps layout ring-picture benches check-generated test test-python signoff convert plot sim crossings clean
+.PHONY: all deps layout ring-picture benches check-generated test test-python signoff convert flow plot sim crossings clean
 
 all: cosim layout
 
@@ -50,6 +50,11 @@ test: deps check-generated test-python test-logic signoff
 # Main job: the whole macro converting four stops at one corner, on transistors
 convert: all
 	$(SIGNOFF) sim signoff/tdc.toml convert --corner $(CORNER) --out build/convert_$(CORNER)
+
+# The control logic through the stock OpenROAD flow to detailed route, timed at the slow and fast
+# Liberty corners; the run is left in build/flow
+flow:
+	$(PYTHON) benches/flow_run.py
 
 # Corner cases and crossings outside CI: each case bench at its rows' corners, then the shortest
 # bench of each block at the crossings of the specification's ranges. Two runs at once, since the

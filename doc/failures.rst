@@ -299,3 +299,13 @@ ps after five steps over 40 ps) cost 55 to 61 s a sample (``signoff sim`` of the
 with the generator changed for that run and then restored), but moved the samples' DNL by up to 0.074 LSB
 (0.030 on average) and the worst to 0.553 against 0.528, so the search keeps its five steps and that
 budget stays missed.
+
+Route violations at the die edge
+--------------------------------
+
+A first route of ``tdc_ctrl`` at 35 % core utilisation (``make flow``, with the flow's core margin of 1
+um) kept 30 metal-spacing violations on met3 through the stubborn-tile iterations, all between VDD and
+output pins on the right edge. The power grid had put a met4 stripe along the core's right edge, 217.7
+to 219.3 um, and the met2 and met3 pads of its via stacks came within spacing of the met3 pins, which
+reach 0.8 um into the 219.6 um die. With a core margin of 4 um (``CORE_MARGIN`` in ``flow/config.mk``)
+the stripe's pads end 2.7 um inside the pins, and detailed routing ends clean after six iterations.

@@ -78,13 +78,36 @@ The ripple start sits at 22 degrees of the supply sine, where the error over the
 (202 degrees gives the same size with the other sign). The 30 DNL samples range from 0.28 to 0.53 LSB, one over 0.5,
 after five redesigns of the capture unit (doc/failures.rst). Rows that are not met or not built yet are
 listed with their reasons in signoff/pending, which CI prints: the DNL, the real-number model and its
-rows, the logic's own bench and flow, and two of the four planted faults. The crossings and the corner
+rows, the logic's own bench, and two of the four planted faults. The crossings and the corner
 cases that CI leaves out run with `make crossings`, and their record is in doc/crossings.rst.
+
+### Logic flow
+
+The control logic goes through the kit's stock OpenROAD flow (platform sky130hd) in the `flow` bench of
+signoff/tdc.toml. benches/flow_run.py runs flow/config.mk from synthesis to detailed route, extracts
+the routed parasitics with OpenRCX and times the routed logic in one OpenROAD session for each Liberty
+corner, with a 5 % derate, early and late: ss at 1.60 V and 100 C (the flow's slow corner), the same at
+-40 C, where the longest paths are slower, and ff at 1.95 V and -40 C (the flow's fast corner).
+flow/tdc_ctrl.sdc times clk_ref at 100 ns, the faster use (10 MHz in the benches, 1 MHz in the
+product), and gives the reason for every exception beside it. The logic is synthesised with the
+product's T_REF_PS = 1000000 and with N_OFFSET = 12, TICK_A = 45, TICK_B = 15 and SETTLE = 24 (mk/logic.mk).
+One `signoff sim signoff/tdc.toml flow --corner tt` on 4 threads gave:
+
+| Figure | Limit | Value | Where |
+|---|---|---|---|
+| cells after synthesis | | 1699, 207 of them flip-flops | |
+| cells after placement and repair, without taps and fill | | 2032 on a 225.6 um square die | |
+| worst setup slack (ns) | at least 0 | 5.478 | the reset's 10 ns bound, ss at -40 C |
+| worst hold slack (ns) | at least 0 | 0.147 | refused_first to refused_sync, ff |
+| detailed-routing violations | 0 | 0 | |
+| longest clk_ref path (ns) | | 65.4 of 100 | decode and multiplier to a divider lane, ss at -40 C |
+| run time | | 182 s wall, 6.9 CPU minutes | |
 
 ## Using it
 
 You need the tools of this machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys,
-Python 3, and `signoff`, the project's sign-off tool, which must be on the path. The make targets
+OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME and the kit in $PDK_ROOT, Python 3, and `signoff`,
+the project's sign-off tool, which must be on the path. The make targets
 install the Python packages of requirements.txt themselves. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list,
 signoff/pending.
@@ -106,6 +129,11 @@ Run the tests (Python measurement tests, the Icarus test of the logic, the gener
 Run one bench at one corner while you design, for example the merge and rearm bench at tt:
 
     make sim BENCH=merge CORNER=tt
+
+Run the logic through the OpenROAD flow and time it (about 3 minutes on 4 threads; the run is left in
+build/flow):
+
+    make flow
 
 Run the crossings that CI leaves out (ff at 125 C at both supply ends, sf and fs, the passive corners
 against typical transistors) and the corner cases of the design review that are too long or too narrow
