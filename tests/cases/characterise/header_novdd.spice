@@ -1,0 +1,3 @@
+* tt
+.include /nowhere/models.spice
+.temp 27
