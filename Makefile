@@ -11,7 +11,7 @@ GENERATED := benches/convert.sp benches/ripple.sp benches/timeout.sp benches/dnl
 
 include mk/logic.mk
 
-.PHONY: all deps layout ring-picture benches check-generated test test-python signoff convert flow plot sim crossings clean
+.PHONY: all deps layout ring-picture benches check-generated test test-python signoff convert convert-transistors characterise flow plot sim crossings clean
 
 all: cosim layout
 
@@ -47,9 +47,20 @@ signoff: all
 
 test: deps check-generated test-python test-logic signoff
 
-# Main job: the whole macro converting four stops at one corner, on transistors
-convert: all
+# Main job: the model converting the convert bench's four stops at one corner, in seconds, from the
+# corner's committed parameters
+convert:
+	$(PYTHON) scripts/model_convert.py --corner $(CORNER) --out build/model_convert_$(CORNER)
+
+# The same stops with the whole macro on transistors and the logic in co-simulation, then the model
+# characterised afresh at that corner
+convert-transistors: all
 	$(SIGNOFF) sim signoff/tdc.toml convert --corner $(CORNER) --out build/convert_$(CORNER)
+
+# Characterise the blocks at one corner and renew its committed model parameters
+characterise: all
+	$(SIGNOFF) sim signoff/tdc.toml model --corner $(CORNER) --out build/model_$(CORNER)
+	cp build/model_$(CORNER)/spec/model/$(CORNER)/model.params model/params/$(CORNER).params
 
 # The control logic through the stock OpenROAD flow to detailed route, timed at the slow and fast
 # Liberty corners; the run is left in build/flow

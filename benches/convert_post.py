@@ -80,8 +80,22 @@ def interval_errors(text):
             errors.append(report[hit]["result_ps"] - interval_ps if report[hit]["valid"] else None)
         bursts.append({"hits": sum(report[hit]["valid"] for hit in range(HITS)), "errors": errors,
                        "results": [report[hit]["result_ps"] for hit in range(HITS)],
-                       "db": [report[hit]["db"] for hit in range(HITS)], "dc": dcs[burst]})
+                       "valid": [report[hit]["valid"] for hit in range(HITS)],
+                       "db": [report[hit]["db"] for hit in range(HITS)], "dc": dcs[burst],
+                       "start_s": starts[burst], "stops_s": [times[hit] for hit in range(HITS)]})
     return bursts
+
+
+def print_figures(bursts):
+    for burst in bursts:
+        print(f"hits = {burst['hits']}")
+        print(f"dc = {burst['dc']}")
+        for hit, result in enumerate(burst["results"]):
+            print(f"result_ps = {result}")
+        for hit, (error, db) in enumerate(zip(burst["errors"], burst["db"])):
+            print(f"db = {db}")
+            # An invalid hit has no result, so it gives no error figure; the hits figure counts it.
+            print(f"error_ps = {error:.1f}" if error is not None else f"hit {hit} is not valid and has no error")
 
 
 def main(argv):
@@ -92,15 +106,7 @@ def main(argv):
     except (OSError, RunError) as error:
         print(f"convert_post: {error}", file=sys.stderr)
         return 1
-    for burst in bursts:
-        print(f"hits = {burst['hits']}")
-        print(f"dc = {burst['dc']}")
-        for hit, result in enumerate(burst["results"]):
-            print(f"result_ps = {result}")
-        for hit, (error, db) in enumerate(zip(burst["errors"], burst["db"])):
-            print(f"db = {db}")
-            # An invalid hit has no result, so it gives no error figure; the hits figure counts it.
-            print(f"error_ps = {error:.1f}" if error is not None else f"hit {hit} is not valid and has no error")
+    print_figures(bursts)
     return 0
 
 

@@ -44,3 +44,11 @@ def worst(values):
     if not values:
         raise InlError("no values")
     return max(values, key=abs)
+
+
+def mean_offset(samples, lsb):
+    """Mean of DB + 0.5 - t / LSB over the samples: the path offset left after N_OFFSET, in LSB, since a
+    count that truncates reads half a code low on average."""
+    if not samples or lsb <= 0:
+        raise InlError("no samples or no LSB for the offset")
+    return sum(code + 0.5 - time / lsb for time, code in samples) / len(samples)

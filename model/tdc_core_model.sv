@@ -46,7 +46,7 @@ module tdc_core_model #(
     real   lap_tick [2];
     real   counter_delay [2][3];
     real   counter_step;
-    real   armed_delay, busy_delay, strobe_delay, hold_set_delay, rearm_delay;
+    real   armed_delay, busy_delay, accept_delay, strobe_delay, hold_set_delay, rearm_delay;
     real   ring_stop_clk_delay, halt_delay, clear_delay;
 
     // Read the parameter file named by +tdc_params=
@@ -82,6 +82,7 @@ module tdc_core_model #(
             else if (name == "armed") found = $sscanf(line, "%s %f", name, armed_delay);
             else if (name == "busy") found = $sscanf(line, "%s %f", name, busy_delay);
             else if (name == "strobe") found = $sscanf(line, "%s %f", name, strobe_delay);
+            else if (name == "accept") found = $sscanf(line, "%s %f", name, accept_delay);
             else if (name == "hold_set") found = $sscanf(line, "%s %f", name, hold_set_delay);
             else if (name == "rearm") found = $sscanf(line, "%s %f", name, rearm_delay);
             else if (name == "ring_stop_clk") found = $sscanf(line, "%s %f", name, ring_stop_clk_delay);
@@ -358,30 +359,38 @@ module tdc_core_model #(
                 steer($realtime, cal);
             join_none
 
+    // The strobe latches clock the stop at the acceptance instant and decide
+    // there whether the steering is armed and out of hold-off.
     task automatic steer(input real at_ns, input bit calibrating);
         real shift, decide;
         int  bank;
         shift = calibrating ? leaf_clk[0] - leaf_pin[0] : 0.0;
-        decide = at_ns + strobe_delay + shift;
+        decide = at_ns + accept_delay + shift;
         #(decide - $realtime);
         if (!running || clear || token >= 4 || decide < armed_at || decide < hold_until)
             return;
         bank = token;
         token++;
-        word[bank] = capture(bank, at_ns, calibrating);
-        strobe[bank] = 1'b1;
-        hold_until = NEVER;
         if (token == 4 || calibrating)
-            stop_ring(at_ns + ring_stop_clk_delay + (calibrating ? 0.0 : leaf_pin[0] - leaf_clk[0]));
+            fork
+                stop_ring(at_ns + ring_stop_clk_delay + (calibrating ? 0.0 : leaf_pin[0] - leaf_clk[0]));
+            join_none
         fork
             hold_off(at_ns + hold_set_delay + shift);
         join_none
+        #(strobe_delay - accept_delay);
+        word[bank] = capture(bank, at_ns, calibrating);
+        strobe[bank] = 1'b1;
     endtask
 
+    // Ignore stops from the flag's rise to the fourth half-lap tick after it
     task automatic hold_off(input real flag_ns);
         real release_ns;
+        if (flag_ns > $realtime) #(flag_ns - $realtime);
+        if (clear) return;
+        hold_until = NEVER;
         release_ns = fourth_tick(flag_ns) + rearm_delay;
-        if (release_ns < ring_stopped && hold_until == NEVER)
+        if (release_ns < ring_stopped)
             hold_until = release_ns;
     endtask
 

@@ -66,6 +66,12 @@ def worst_ripple_phase():
     return max(range(360), key=lambda degrees: worst(math.radians(degrees)))
 
 
+def ripple_start_ns():
+    """Start of the ripple bench at the worst phase, in the same clock period as the convert bench's start."""
+    period_ns = 1e9 / RIPPLE_HZ
+    return round((FIRST_START_NS // period_ns) * period_ns + period_ns * worst_ripple_phase() / 360, 1)
+
+
 def deck(title, supply, start_ns, stops_ns=STOPS_NS, max_step_ns=MAX_STEP_NS):
     start_line, stop_line = pads(start_ns, stops_ns)
     outputs = ["clk_o", "start_o", "busy_o", *[f"s_o{bank}" for bank in range(BANKS)], *data_nets()]
@@ -119,7 +125,7 @@ def deck(title, supply, start_ns, stops_ns=STOPS_NS, max_step_ns=MAX_STEP_NS):
             "* KLU factors the 4,000-transistor matrix about twice as fast as the default solver, and",
             "* bypass skips the devices whose terminals did not move (12 % on the lsb bench, LSB within 0.01 %).",
             "option klu bypass=1",
-            "save v(start_src) v(stop_src) v(done_a) i(vsup)",
+            "save v(start_src) v(stop_src) v(done_a) i(vsup) v(xdut.t0) v(xdut.c0)",
             "let vhalf = supply / 2",
             "stop when v(done_a) gt $&vhalf",
             "run",
@@ -137,6 +143,10 @@ def deck(title, supply, start_ns, stops_ns=STOPS_NS, max_step_ns=MAX_STEP_NS):
              "echo \"power_uw = $&power\"",
              "let points = length(time)",
              "echo \"time_points = $&points\"",
+             "",
+             "* tap 0 for the model's tracking of the ring edges",
+             "let tap0 = v(xdut.t0) - v(xdut.c0)",
+             "wrdata tap0.data tap0",
              "rusage all",
              ".endc",
              ".end",
@@ -147,14 +157,12 @@ def deck(title, supply, start_ns, stops_ns=STOPS_NS, max_step_ns=MAX_STEP_NS):
 def main():
     (root / "benches" / "convert.sp").write_text(deck("Whole converter converting four stops", "{vdd}", FIRST_START_NS))
 
-    # Put the start at the worst ripple phase, in the same clock period as the convert bench's start.
     phase = worst_ripple_phase()
-    period_ns = 1e9 / RIPPLE_HZ
-    start_ns = (FIRST_START_NS // period_ns) * period_ns + period_ns * phase / 360
+    start_ns = ripple_start_ns()
     supply = f"sin({{vdd}} {RIPPLE_PEAK_V * 1e3:g}m {RIPPLE_HZ / 1e6:g}meg)"
     (root / "benches" / "ripple.sp").write_text(
         deck(f"Whole converter with 30 mV peak-to-peak at 10 MHz on the supply, start at {phase} degrees",
-             supply, round(start_ns, 1), max_step_ns=RIPPLE_MAX_STEP_NS))
+             supply, start_ns, max_step_ns=RIPPLE_MAX_STEP_NS))
 
     # Write the burst that ends at the range timeout, with the convert bench's start
     (root / "benches" / "timeout.sp").write_text(

@@ -69,3 +69,17 @@ def test_too_few_samples_fail():
         inl.transitions([(0.0, 0), (1.0, 1)])
     with pytest.raises(inl.InlError):
         inl.transitions([(0.0, 3), (1.0, 3), (2.0, 3)])
+
+
+def test_mean_offset_of_a_count_one_code_late():
+    # A count that reads floor(t / LSB) + 1 is one code late: its offset is +1, and a count that
+    # reads floor(t / LSB) - 1 gives -1.
+    late = [(index * 0.01, int(index * 0.01 / 0.25) + 1) for index in range(1000)]
+    early = [(time, code - 2) for time, code in late]
+    assert inl.mean_offset(late, 0.25) == pytest.approx(1.0, abs=0.02)
+    assert inl.mean_offset(early, 0.25) == pytest.approx(-1.0, abs=0.02)
+
+
+def test_offset_needs_samples():
+    with pytest.raises(inl.InlError):
+        inl.mean_offset([], 0.25)
