@@ -23,7 +23,10 @@ TAPS = 31
 LAP = 2 * TAPS
 LEAVES = 4
 COUNTER_BITS = 3
-STEADY_LAPS = 3
+# The ring's lap varies by a few ps from lap to lap in the solver, and the first laps run about
+# 2 ps faster than the later ones, so the steady delays average eight laps.
+STEADY_LAPS = 8
+SLOPE_LAPS = 3
 TICK_NODES = {"a": 14, "b": 15}
 
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa",
@@ -42,7 +45,7 @@ NEVER_NS = 1000
 
 # Sizes of the runs, in codes of the LSB that the calibration case measures
 SIZING_CODES = 15
-STOP_CODES = 245
+STOP_CODES = 62 * (STEADY_LAPS + 1) + 21
 HOLD_OFF_CODES = 60
 MAIN_END_CODES = 200
 SLOPE_END_CODES = 250
@@ -55,7 +58,7 @@ SUPPLY_STEP = 0.03
 # ps (rise) and 2.8 ps (fall) later at tt than the dnl bench's 20 ps maximum step does.
 TT_LSB_PS = 73.9
 APERTURE_WINDOW_LSB = (-1.2, 0.4)
-APERTURE_STEPS = 7
+APERTURE_STEPS = 6
 APERTURE_TAIL_LSB = 4.0
 APERTURE_SOLVER = {"solver": "klu noopiter bypass=1", "max_step_ps": 20000}
 
@@ -301,7 +304,7 @@ def alter_lines(sources):
     return [" ".join(["alter", f"@{name}[pwl]", "=", "[", *points, "]"]) for name, points in sources.items()]
 
 
-def core_deck(header, netlist, folder, vdd):
+def core_deck(header, netlist, folder, vdd, slopes=True):
     """The core deck: calibration, halt, the burst, and the burst again with the supply higher."""
     folder = pathlib.Path(folder)
     first = stimuli("cal", vdd)
@@ -380,18 +383,18 @@ def core_deck(header, netlist, folder, vdd):
               f"tran 20p {number(case_end('halt'))} 0 20n",
               f"write {folder / 'halt.raw'}",
               "",
-              "* burst: a stop after three whole laps, then the hold-off until ready rises again",
+              f"* burst: a stop after {STEADY_LAPS} whole laps, then the hold-off until ready rises again",
               *alter_lines(stimuli("main", vdd)),
               "stop when time > $&hold_at when v(xengine.xsteer.ready) > $&ready_high",
               "tran 20p $&main_end 0 20n",
               f"write {folder / 'main.raw'}",
               "delete all",
               "",
-              "* the same laps with the supply higher",
-              f"alter vsup dc = {number(vdd + SUPPLY_STEP)}",
-              *alter_lines(stimuli("slope", vdd + SUPPLY_STEP)),
-              "tran 20p $&slope_end 0 20n",
-              f"write {folder / 'slope.raw'}",
+              *(["* the same laps with the supply higher",
+                 f"alter vsup dc = {number(vdd + SUPPLY_STEP)}",
+                 *alter_lines(stimuli("slope", vdd + SUPPLY_STEP)),
+                 "tran 20p $&slope_end 0 20n",
+                 f"write {folder / 'slope.raw'}"] if slopes else []),
               "rusage all",
               ".endc",
               ".end",
@@ -613,9 +616,9 @@ def measure_slope(waves, transitions, laps, supply_step):
     start = source_edge(waves, "start_src", 1)
     higher = waves.ring(start)
     common = [lap for lap in laps if LAP * lap + LAP - 1 < len(higher)]
-    if len(common) < STEADY_LAPS:
+    if len(common) < SLOPE_LAPS:
         raise CharacterisationError(f"{len(common)} whole laps in the run with the supply higher, "
-                                    f"{STEADY_LAPS} needed")
+                                    f"{SLOPE_LAPS} needed")
     nominal = lap_means(transitions, common)
     raised = lap_means(higher, common)
     return {"ring_slope": dict(enumerate((raised - nominal) / (supply_step * nominal)))}
@@ -717,8 +720,10 @@ def say(text):
     print(f"characterise: {text}", file=sys.stderr, flush=True)
 
 
-def characterise(header, netlist, folder, corner, out=None):
-    """Simulate the blocks at one corner, write the parameter file and return the parameters."""
+def characterise(header, netlist, folder, corner, out=None, slopes=True):
+    """Simulate the blocks at one corner, write the parameter file and return the parameters. Without
+    slopes the run with the supply higher is left out and every stage's slope is written as zero, for a
+    model that runs on a steady supply."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     supply, temperature = corner_conditions(header)
@@ -728,17 +733,22 @@ def characterise(header, netlist, folder, corner, out=None):
 
     # run the core cases
     say(f"core cases at {corner}, {supply:g} V, {temperature:g} C")
-    for name in ("cal", "halt", "main", "slope"):
+    cases = ("cal", "halt", "main", "slope") if slopes else ("cal", "halt", "main")
+    for name in cases:
         (folder / f"{name}.raw").unlink(missing_ok=True)
-    log, cpu["core"] = run_ngspice(core_deck(header, netlist, folder, supply), folder, "core")
-    for name in ("cal", "halt", "main", "slope"):
+    log, cpu["core"] = run_ngspice(core_deck(header, netlist, folder, supply, slopes), folder, "core")
+    for name in cases:
         if not (folder / f"{name}.raw").exists():
             raise CharacterisationError(f"the core run wrote no {name}.raw, see {folder / 'core.log'}")
     params.update(measure_cal(Waves(folder / "cal.raw", supply)))
     params.update(measure_halt(Waves(folder / "halt.raw", supply)))
     main_params, transitions, laps = measure_main(Waves(folder / "main.raw", supply))
     params.update(main_params)
-    params.update(measure_slope(Waves(folder / "slope.raw", supply + SUPPLY_STEP), transitions, laps, SUPPLY_STEP))
+    if slopes:
+        params.update(measure_slope(Waves(folder / "slope.raw", supply + SUPPLY_STEP), transitions, laps,
+                                    SUPPLY_STEP))
+    else:
+        params["ring_slope"] = {position: 0.0 for position in range(LAP)}
     lsb_ps = float(numpy.mean(list(params["ring_lap"].values()))) * 1e12
     say(f"core cases took {cpu['core']:.1f} CPU s, LSB {lsb_ps:.2f} ps over laps {laps[0]} to {laps[-1]}")
 
@@ -755,6 +765,8 @@ def characterise(header, netlist, folder, corner, out=None):
     header_lines = [f"# Generated by benches/characterise.py at corner {corner}; edit the script, not this file.",
                     "# Circuit: tdc_engine, bank 0 on transistors, banks 1 to 3 as line loads, apertures from the dnl "
                     f"search circuit; cells from {pathlib.Path(netlist).resolve()}"]
+    if not slopes:
+        header_lines.append("# Supply slopes not characterised, written as zero: for a steady supply only")
     write_params(params, out, header_lines)
     say(f"wrote {out}")
     return params

@@ -98,7 +98,6 @@ def tracking(transistor_s, model_ns):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", type=pathlib.Path)
-    parser.add_argument("--ripple-v", type=float, default=0.0, help="peak supply ripple at 10 MHz, V")
     arguments = parser.parse_args(argv[1:])
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/convert"))
     folder.mkdir(parents=True, exist_ok=True)
@@ -120,9 +119,10 @@ def main(argv):
 
     # Model on the same stops
     try:
+        # The convert bench's supply is steady, so its model needs no supply slopes.
         parameters = characterise.characterise(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                               folder / "characterise", corner)
-        run = model_sim.build(folder / "model", T_REF_PS, ripple_v=arguments.ripple_v)
+                                               folder / "characterise", corner, slopes=False)
+        run = model_sim.build(folder / "model", T_REF_PS)
         stimulus = folder / "model" / "stimulus.txt"
         model_sim.write_stimulus(stimulus, [(burst["start_s"] * 1e9,
                                              [(stop - burst["start_s"]) * 1e9 for stop in burst["stops_s"]])

@@ -21,26 +21,32 @@ the fix now in the design and the test or run that covers it. No limit was eased
        level-sensitive gate as a false edge (a late origin or a phantom hit).
      - Every path is armed by a level and fires only on a rising edge after a low seen while armed
        (``tdc_gate``); ready rises only while the synchronised start is low (``tdc_ctrl``).
-     - Icarus test ``tests/logic``: a start held high across the ready rise. ``edges`` bench on
+     - Logic bench ``tests/logic`` (Icarus, around the model): a start held high across the ready
+       rise. ``edges`` bench on
        transistors at every corner, row ``edge_arming``: a start held high across the arming, a stop high
        from 1 ns before to 3 ns after the start, and a 15 ns wide stop at 10 ns with hits at 10 and 38 ns
        only.
    * - R2
      - major
-     - At 1.62 V the slow corner is ss_cold, and a hold-off of 124 codes plus arming at the old LSB ceiling
+     - At 1.62 V the slow corner is ss_cold, and a hold-off of 124 codes plus arming at the old LSB
+       ceiling
        passes the 24.8 ns rearm limit.
      - LSB budgeted at both ss corners (at most 185 ps extracted), arming at most 1.5 ns, half-lap ticks.
-     - ``lsb`` at ss_cold and ss_hot; ``merge`` with the first stop placed just after a tick, printing both
+     - ``lsb`` at ss_cold and ss_hot; ``merge`` with the first stop placed just after a tick,
+       printing both
        rearm times.
    * - R3
      - major
-     - With the 1 MHz clock a hit near 1100 ns gives a 20-bit quotient that wraps to a plausible value with
+     - With the 1 MHz clock a hit near 1100 ns gives a 20-bit quotient that wraps to a plausible
+       value with
        valid high; DB = -1 wraps the same way.
      - Range decided on the counts before division, DB signed: a hit is valid only when 0 <= DB < DC.
-     - Icarus test ``tests/logic``: hits at 1050, 1100 and 1990 ns with a 1 us window, and DB = -1.
+     - Logic bench ``tests/logic`` (Icarus, around the model): hits at 1050, 1100 and 1990 ns with
+       a 1 us window, and DB = -1.
    * - R4
      - minor
-     - A stop just at the end of the hold-off moves the token without a strobe, or strobes without moving it.
+     - A stop just at the end of the hold-off moves the token without a strobe, or strobes without
+       moving it.
      - The strobe flip-flop alone decides; the token is decoded from the strobe flip-flops, and the valid
        bit follows the strobe.
      - ``holdoff_step`` bench at ss_cold, outside CI (``make crossings``, row ``holdoff_step`` of
@@ -53,11 +59,13 @@ the fix now in the design and the test or run that covers it. No limit was eased
      - major
      - Line and node loads left out of the power budget put the macro at 1.5 to 1.9 mW.
      - Budget from the whole switched capacitance, at most 1.3 pF per lap.
-     - ``lsb`` prints the supply current; ``convert.power_uw`` at tt, 1473.7 uW on the extracted ring in the
+     - ``lsb`` prints the supply current; ``convert.power_uw`` at tt, 1473.7 uW on the extracted
+       ring in the
        ``signoff run`` of ``.ci/run`` at b6ff0b4, with 2 % of margin.
    * - R6
      - major
-     - A two-inverter tap buffer crosses t and c near 0.2 V and 1.35 V, so every other bin decides late and
+     - A two-inverter tap buffer crosses t and c near 0.2 V and 1.35 V, so every other bin decides
+       late and
        a static ramp cannot see it.
      - c is driven through a transmission gate from the node that drives t through an inverter, so both
        cross between 0.4 and 0.6 VDD; the ``dnl`` bench finds each polarity's decision offset by a strobe
@@ -66,15 +74,18 @@ the fix now in the design and the test or run that covers it. No limit was eased
        rising and a falling node: without mismatch (``signoff sim`` of the bench at tt) the crossings
        alternate by only 0.02 LSB, but fall decisions came 10.5 ps after rise decisions (DNL 0.17 LSB),
        because the lines' common mode ahead of the crossing is 0.72 V at a rising tap and 1.12 V at a
-       falling one. With the redesigned unit the 30 mismatch samples give 0.26 to 0.54 LSB on the schematic
+       falling one. With the redesigned unit the 30 mismatch samples give 0.26 to 0.54 LSB on the
+       schematic
        ring (``signoff sim --samples 30``) and 0.28 to 0.53 on the extracted ring (the ``signoff run`` of
        ``.ci/run`` at b6ff0b4, one sample over 0.5), so the row is still missed and pending. The search
        at ss_cold is not run.
    * - R7
      - major
-     - At the slow corners one count exceeds the 100 ps agreement limit, so a model whose bin edges drift a
+     - At the slow corners one count exceeds the 100 ps agreement limit, so a model whose bin edges
+       drift a
        fraction of a code from the transistors' rounds apart.
-     - The model is characterised on the extracted ring under the convert bench's options, to 1 fs, and its
+     - The model is characterised on the extracted ring under the convert bench's options, to 1 fs,
+       and its
        edge time at 100 ns must track the transistors' within 2 ps.
      - Not built yet: the model and ``convert.model_error_ps`` are pending.
    * - R8
@@ -97,14 +108,17 @@ the fix now in the design and the test or run that covers it. No limit was eased
    * - R10
      - major
      - Two ripple runs in series and an untallied CI reach several hundred core-minutes.
-     - One ripple run of two bursts at tt; faults aimed at short benches; CI at most 40 minutes on 8 cores.
+     - One ripple run of two bursts at tt; faults aimed at short benches; CI at most 40 minutes on
+       8 cores.
      - CI wall time and the time of each run, in the README's run table: 2155 s wall and 158 CPU minutes
        in the ``.ci/run`` at b6ff0b4, with convert at four corners and ripple in it.
    * - R11
      - minor
-     - The odd ring ticks the lap copies 30 and 32 codes apart; windows taken as 31 read a copy mid-ripple.
+     - The odd ring ticks the lap copies 30 and 32 codes apart; windows taken as 31 read a copy
+       mid-ripple.
      - The lap-copy windows come from the actual tick codes with margin on both sides.
-     - Icarus test ``tests/logic``: each window boundary code and its neighbours.
+     - Logic bench ``tests/logic`` (Icarus, around the model): each window boundary code and its
+       neighbours.
    * - R12
      - minor
      - A TSPC or C2MOS node left floating for a microsecond leaks away at ff and 125 C.
@@ -151,7 +165,8 @@ cases that held.
        and a second start sets the start latch again with the token full, losing all its hits silently.
      - A static busy latch in ``tdc_steer``, set by the accepted start and cleared only by the logic's
        clear, disables the start gate, feeds the synchroniser and forces the ready pin low.
-     - Icarus test ``tests/logic``: case ``r15_second_start``. ``restart`` bench at tt on transistors,
+     - Logic bench ``tests/logic`` (Icarus, around the model): case ``r15_second_start``.
+       ``restart`` bench at tt on transistors,
        outside CI (``make crossings``, row ``restart_blocked``): ``core_bank0`` with the logic interface
        driven by sources through the engine's inverter pairs, a second start after a burst ended by its
        fourth strobe passes no gate, sets no start latch and leaves the ring stopped.
@@ -163,11 +178,14 @@ cases that held.
      - ``early`` bench, row ``early_stop``: a stop 0.2 ns after the start is accepted at every corner.
    * - R17
      - critical
-     - A latch closed by its strobe reopens when the strobe falls, so a burst that ends at the range timeout
+     - A latch closed by its strobe reopens when the strobe falls, so a burst that ends at the
+       range timeout
        loses its lap counts at the clear before decode.
-     - At the range timeout the logic raises halt, which clears the start latch alone; the strobes hold the
+     - At the range timeout the logic raises halt, which clears the start latch alone; the strobes
+       hold the
        banks until the last bank has been read, and only then comes the clear.
-     - Icarus test ``tests/logic``: case ``r17_timeout``; ``merge`` checks that bank 0 holds its capture
+     - Logic bench ``tests/logic`` (Icarus, around the model): case ``r17_timeout``; ``merge``
+       checks that bank 0 holds its capture
        while the ring runs on. ``timeout`` bench at tt, the whole macro with the logic co-simulated,
        outside CI (``make crossings``, row ``timeout_burst``): stops at 10 and 38 ns return valid with
        errors of +45 and +21 ps, banks 2 and 3 stay empty and status bit 2 is set.
@@ -183,19 +201,22 @@ cases that held.
      - A logic that waits for busy low before its first clear never arms.
      - The clear is held in reset, asserted before every calibration and after every decode, and the
        logic arms only after its synchronised busy reads low.
-     - Icarus test ``tests/logic``: cases ``r19_clear_in_reset``, ``r19_busy_held`` and
+     - Logic bench ``tests/logic`` (Icarus, around the model): cases ``r19_clear_in_reset``,
+       ``r19_busy_held`` and
        ``r19_ready_after_clear``.
    * - R20
      - minor
      - A model without supply dependence cannot choose the worst ripple phase.
-     - The ripple bench puts the start at the phase where cos(phi) - cos(2 pi f t + phi) is largest over the
+     - The ripple bench puts the start at the phase where cos(phi) - cos(2 pi f t + phi) is largest
+       over the
        four stops (22 degrees of the supply sine, the same size as at 202).
      - ``ripple`` at tt. The model is not built yet.
    * - R21
      - minor
      - The t lines alternate 67.4 and 81.3 ps a stage at tt, a systematic 0.09 LSB against the 5 %
        rise-fall budget.
-     - The ``dnl`` bench finds whether the units' decisions alternate too. They did, by 0.13 to 0.18 LSB in
+     - The ``dnl`` bench finds whether the units' decisions alternate too. They did, by 0.13 to
+       0.18 LSB in
        three mismatch samples (``signoff sim --samples 3``), through the common mode of the lines at the
        unit's input rather than the crossings. Resizing the tap buffer does not match the c edges to the t
        edges, so the unit was changed instead (low-Vt pairs, wider bleeds), and the bins now alternate by

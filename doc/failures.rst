@@ -309,3 +309,50 @@ output pins on the right edge. The power grid had put a met4 stripe along the co
 to 219.3 um, and the met2 and met3 pads of its via stacks came within spacing of the met3 pins, which
 reach 0.8 um into the 219.6 um die. With a core margin of 4 um (``CORE_MARGIN`` in ``flow/config.mk``)
 the stripe's pads end 2.7 um inside the pins, and detailed routing ends clean after six iterations.
+
+The model's ring against the transistors' over a burst
+------------------------------------------------------
+
+The model must decode the convert bench's stops to the same codes as the whole macro on transistors,
+and at the slow corners one code (about 110 ps) is more than the 100 ps agreement limit. In a first
+attempt the characterisation took the steady stage delays from laps 1 to 3 of its core run. The convert
+runs at the four corners (``signoff sim signoff/tdc.toml convert``, extracted ring, scratch folders)
+then gave a model edge of tap 0 at about 93 ns after the start that was -44, -46, +6 and +13 ps off the
+transistors' at tt, ss_hot, ss_cold and ff_cold, and at ss_hot the model decoded the fourth hit one code
+late (884 against 883), 108 ps apart. The cause is the solver, not the ring: in the convert run at tt
+the lap of tap 0 moves between 4591 and 4598 ps from one lap to the next, and laps 1 to 3 average about
+2 ps less than the 20 laps of the burst. In the second attempt the steady delays are the mean of laps 1
+to 8. With the parameters of the model bench's runs at the four corners, the same transistor runs read
+-22, -25, +19 and +24 ps, every count at ss_hot and ss_cold is equal, and the largest difference of a
+result is 74 ps at tt and 52 ps at ff_cold, each one code of one value. The plan's tracking budget of
+2 ps is still missed, because the lap-to-lap scatter of the solver is larger than that, and a flip of
+one code at a slow corner can come back with other stops. The convert bench prints the tracking error
+as ``tracking_ps``, and the second attempt costs about 80 CPU s more a characterisation at tt.
+
+XSPICE bridges and the step control of ngspice
+-----------------------------------------------
+
+A first characterisation deck without any XSPICE element gave an LSB of 77.1 ps at tt, where the convert
+bench's reference count (DC = 1350 for 100 ns) gives 74.07 ps. ngspice controls its steps differently
+once a deck holds an XSPICE bridge, and the ring then took steps of about 24 ps instead of about 60 ps.
+The core deck of the characterisation now carries bridges on the engine's outputs, as the convert bench
+does, and the aperture search one idle bridge. Its LSB then equals 100 ns over DC at tt, ss_cold and
+ff_cold (74.07, 109.99 and 54.56 ps), at about twice the time points.
+
+The INL sweep in Icarus
+-----------------------
+
+The model bench sweeps about 13,500 bursts of four stops over 0 to 1000 ns at tt. In Icarus 200 bursts
+took 28 s, so the sweep would take about half an hour a corner, most of it in the logic's combinational
+decode and dividers. The same sources built with Verilator (``benches/model_sim.py``) ran the 200 bursts
+in 0.09 s with the same counts, so the sweep uses Verilator, and the convert bench, the logic bench and
+the reset test keep Icarus.
+
+Supply sensitivity and rise-fall skew at ss_cold
+------------------------------------------------
+
+The characterisation at ss_cold finds the ring 1.45 % slower for each 10 mV less supply, against the
+plan's 1 % per 10 mV (0.84 % at tt), and a unit aperture of about 1 ps for a falling node against 38 ps
+for a rising one (52 and 45 ps at tt). The ripple row is stated at tt and the DNL row under mismatch at
+tt, so no row judges either at ss_cold, and the design is left as it is. The model carries both, so the
+model bench's ripple figures and INL show their effect at ss_cold.

@@ -44,6 +44,33 @@ signoff/ring.toml holds it to DRC, LVS and extraction with its own LSB row, and 
 signoff/tdc.toml simulates its extraction. Its size, tap order and extracted figures are in the
 datasheet's section Ring layout.
 
+## Model
+
+model/tdc_core_model.sv is a real-number SystemVerilog model of tdc_core with the same ports, and it
+runs the product's tdc_ctrl unchanged, so decode and division are the product's. Each ring transition
+is computed from the one before it: T(i) = T(i-1) + D(p) (1 + S(p) (V(T(i-1)) - VDD)), with p = i mod 62,
+the first lap's own delays D, and a slope S of each stage against the supply, so supply ripple moves the
+model as it moves the ring. A unit reads its tap as past transition i once T(i) plus the tap buffer's
+delay less the unit's aperture lies before its clock, and decides at random within the resolution of
+that edge. Each lap-counter bit shows the count of the ticks whose ripple to that bit has finished, so a
+copy read mid-ripple is as wrong as the transistors'. The start and stop paths, the acceptance instant
+of the strobe latches, the hold-off of four half-lap ticks, busy, halt and clear each have their delay.
+
+benches/characterise.py makes the parameter file at a corner from block simulations of the extracted
+ring with its real loads: tdc_engine with bank 0 on transistors and the other banks as their line
+loads, the 1 ohm feed and the core's decoupling, under the convert bench's options, plus a strobe-time
+search of every unit behind its tap buffer (doc/failures.rst has why the deck carries XSPICE bridges).
+It takes about 6 to 10 CPU minutes a corner. The steady stage delays are the mean of eight laps, because
+ngspice's lap moves by a few ps from lap to lap. model/params/ holds one file for each corner, made by
+`make characterise` and used by `make convert`; the benches never read them, since each bench
+characterises afresh at its own corner.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| model | characterisation, then 13,500 to 18,400 bursts of four stops over 0 to 1000 ns with a 1000 ns window, in Verilator; then the ripple bench's burst with 30 mV at 10 MHz, in Icarus | inl_lsb (end-point INL of every code transition, written to inl.csv), offset_lsb, ripple_error_ps |
+| convert | the whole macro on transistors, then the characterisation and the model on the same stops | model_error_ps (model less transistor result), model_db, model_dc, tracking_ps (model less transistor time of tap 0's last edge within 94 ns of its first) |
+| logic | tests/logic/tdc_ctrl_tb.sv around the model (a uniform ring, tests/cases/logic/uniform.params) and tests/logic/tdc_reset_tb.sv, in Icarus | failures, reset_unknowns |
+
 ## Results
 
 The figures below come from `signoff run signoff/tdc.toml` in the `.ci/run` of the run table below
@@ -108,19 +135,29 @@ One `signoff sim signoff/tdc.toml flow --corner tt` on 4 threads gave:
 
 ## Using it
 
-You need the tools of this machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys,
+You need the tools of this machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys,
 OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME and the kit in $PDK_ROOT, Python 3, and `signoff`,
 the project's sign-off tool, which must be on the path. The make targets
 install the Python packages of requirements.txt themselves. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list,
 signoff/pending.
 
-The main job converts four stops (10, 38, 66 and 95 ns after the start, 100 ns reference window) with
-the whole macro on transistors and the logic in co-simulation, and prints DB, DC, the four results and
-their errors, and the supply power. It takes about 17 CPU minutes and 4 GB at tt, and leaves its log in
-build/convert_tt:
+The main job converts the convert bench's four stops (10, 38, 66 and 95 ns after the start, 100 ns
+reference window) with the model, from the committed parameters of one corner, and prints DC, each DB,
+the four results and their errors in a few seconds:
 
     make convert
+
+The same stops with the whole macro on transistors and the logic in co-simulation, followed by the
+model characterised afresh at that corner, take about 25 CPU minutes and 4 GB at tt, and leave their
+logs in build/convert_tt:
+
+    make convert-transistors
+
+Renew a corner's committed model parameters, model/params/CORNER.params, from its block simulations
+(about 10 CPU minutes; the model bench runs its INL sweep on them too):
+
+    make characterise
 
 Pick another corner with `CORNER=ss_cold` (tt, ss_hot, ss_cold or ff_cold).
 
