@@ -215,14 +215,15 @@ Specification
 Each row below is checked by ``signoff run signoff/tdc.toml``. The rows of the specification are locked
 in ``signoff/tdc.limits.toml``, and the design's own rows, marked own, are in ``signoff/tdc.toml``. The
 corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V,
--40 C). Every figure is from the CI run on a fresh clone of commit b6ff0b4 (``.ci/run``), as given in
-the README's results table. Its source is the extracted ring (Magic, capacitance only) with the other
+-40 C). Every figure is from the CI run on a fresh clone of commit c420c6f (``.ci/run``), as given in
+the README's results table; the transistor figures are the same as in the run at b6ff0b4. Its source is the extracted ring (Magic, capacitance only) with the other
 blocks from their schematics and estimated wire loads, and with the logic co-simulated in the whole-macro
 benches. A range gives the least and greatest figure over the corners.
 
-The dnl row is missed. Its worst sample gives 0.528 LSB, and 1 of the 30 samples is over 0.5 LSB. The
-rows whose bench is not built yet have not been run. These rows stand in ``signoff/pending`` with their
-reasons, and no release is cut while any of them does.
+The dnl row is missed. Its worst sample gives 0.528 LSB, and 1 of the 30 samples is over 0.5 LSB. It
+stands in ``signoff/pending`` with its reason, and no release is cut while it does. The model rows come
+from the model characterised in each bench at its corner, and the model_offset row (own) gives the
+model's mean decoded offset after N_OFFSET at tt, +0.31 LSB against -1 to +1.
 
 .. list-table::
    :header-rows: 1
@@ -302,43 +303,43 @@ reasons, and no release is cut while any of them does.
      - convert
    * - inl: largest INL over 0 to 1000 ns, 1000 ns window
      - at most 2 LSB
-     - not yet run
+     - 0.250 LSB (tt) to 0.499 LSB (ss_cold)
      - all four
      - model
      - model
    * - model_agreement: model result less transistor result, each of the four intervals
      - -100 to +100 ps
-     - not yet run
+     - -19 to +74 ps
      - all four
      - model and extracted ring
      - convert
    * - logic_bench: failed checks of the self-checking bench around the model
      - 0
-     - not yet run
+     - 0 of 114
      - tt (no process corner)
      - model
      - logic
    * - logic_reset: outputs still unknown after reset, in Icarus
      - 0
-     - not yet run
+     - 0
      - tt (no process corner)
      - RTL
      - logic
    * - setup_slack: worst setup slack of the routed logic
      - at least 0 ns
-     - not yet run
+     - 5.478 ns
      - slow and fast Liberty, 5 % derate
      - routed logic
      - flow
    * - hold_slack: worst hold slack of the routed logic
      - at least 0 ns
-     - not yet run
+     - 0.147 ns
      - slow and fast Liberty, 5 % derate
      - routed logic
      - flow
    * - route_violations: detailed-routing violations of the logic
      - 0
-     - not yet run
+     - 0
      - tt (no process corner)
      - routed logic
      - flow
@@ -442,17 +443,21 @@ cannot be read.
 .. figure:: lsb_power.png
 
    The LSB at each corner against its 200 ps limit and the 80 ps stretch at tt, and the supply power at
-   tt against its limit. Drawn from the figures of the README's results table for the CI run at b6ff0b4
-   (``tests/cases/plots/ci_b6ff0b4/values.csv``), on the extracted ring with the other blocks from their
-   schematics.
+   tt against its limit, from the CI run at c420c6f on the extracted ring with the other blocks from
+   their schematics.
 
 .. figure:: interval_errors.png
 
-   The four interval errors at each corner against the limit of 600 ps either way, drawn from the same
-   figures of the CI run at b6ff0b4 on the extracted ring with the other blocks from their schematics.
+   The four interval errors at each corner against the limit of 600 ps either way, from the same run
+   (the convert bench's logs, which keep the two equal errors at tt that ``values.csv`` holds once).
 
-Two more plots are not drawn yet. ``dnl.png`` will show the worst DNL of each of the 30 mismatch samples
-at tt against 0.5 LSB, from the dnl row of a sign-off run. The README keeps only the range of the 30
-samples of the run at b6ff0b4, so it is drawn at the next run. ``inl.png`` will show the INL of the
-model over 0 to 1000 ns at each corner against 2 LSB, from the ``model/<corner>/inl.csv`` that the
-model bench writes beside ``values.csv``. It waits for the model, which is not built yet.
+.. figure:: inl.png
+
+   The model's INL over 0 to 1000 ns with a 1000 ns window at each corner against 2 LSB, from the
+   ``model/<corner>/inl.csv`` of the same run. The model is characterised at each corner from the
+   extracted ring and the schematics of the other blocks.
+
+.. figure:: dnl.png
+
+   The worst DNL of each of the 30 mismatch samples at tt against 0.5 LSB, from the same run on the
+   extracted ring. Sample 17 is over the limit.

@@ -87,7 +87,11 @@ the fix now in the design and the test or run that covers it. No limit was eased
      - The model is characterised on the extracted ring under the convert bench's options, to 1 fs,
        and its
        edge time at 100 ns must track the transistors' within 2 ps.
-     - Not built yet: the model and ``convert.model_error_ps`` are pending.
+     - ``convert`` at every corner runs the model, characterised at its corner, on its own stops. In the
+       ``.ci/run`` at c420c6f the model less transistor results were -19 to +74 ps (one code at tt and
+       at ff_cold), within the row, but its tap 0 edge drifted -22.5 to +24.0 ps from the transistors'
+       over the burst, against the 2 ps budget, through the solver's lap-to-lap scatter. A first
+       attempt with three laps flipped one code at ss_hot (108 ps, doc/failures.rst).
    * - R8
      - critical
      - A drawn ring listed only in the models configuration gets no DRC, LVS or extraction, so the layout
@@ -210,7 +214,8 @@ cases that held.
      - The ripple bench puts the start at the phase where cos(phi) - cos(2 pi f t + phi) is largest
        over the
        four stops (22 degrees of the supply sine, the same size as at 202).
-     - ``ripple`` at tt. The model is not built yet.
+     - ``ripple`` at tt on transistors (+74, +370, +148, -111 ps) and the model bench's ripple case with
+       the characterised slopes (+74, +370, +148, -37 ps at tt), both in the ``.ci/run`` at c420c6f.
    * - R21
      - minor
      - The t lines alternate 67.4 and 81.3 ps a stage at tt, a systematic 0.09 LSB against the 5 %

@@ -99,7 +99,26 @@ def largest_at_corners(values, row, corners):
     return {corner: max(found) for corner, found in at_corners(values, row, corners).items()}
 
 
-def interval_errors(values, corners):
+def logged_errors(values_path, corners):
+    """The convert bench's error_ps lines at each corner, in the order of the stops, where its logs lie
+    beside values.csv; values.csv keeps equal values of one row and corner only once."""
+    found = {}
+    for corner in corners:
+        log = pathlib.Path(values_path).parent / "convert" / corner / "command.log"
+        if not log.exists():
+            return None
+        errors = [number(line.split("=", 1)[1].strip(), str(log)) for line in log.read_text().splitlines()
+                  if line.startswith("error_ps = ")]
+        if len(errors) != len(STOPS_NS):
+            raise PlotError(f"{log} holds {len(errors)} error_ps lines, not {len(STOPS_NS)}")
+        found[corner] = errors
+    return found
+
+
+def interval_errors(values, corners, values_path=None):
+    logged = logged_errors(values_path, corners) if values_path else None
+    if logged is not None:
+        return logged
     found = at_corners(values, "interval_error", corners)
     for corner, errors in found.items():
         if len(errors) != len(STOPS_NS):
@@ -159,7 +178,7 @@ def collect(values_path, plots, limits=None):
         print("lsb: " + ", ".join(f"{value:g} ps at {corner}" for corner, value in data["lsb"].items()))
         print("power: " + ", ".join(f"{value:g} uW at {corner}" for corner, value in data["power"].items()))
     if "interval_errors" in plots:
-        data["interval_error"] = interval_errors(values, rows["interval_error"]["corners"])
+        data["interval_error"] = interval_errors(values, rows["interval_error"]["corners"], values_path)
         for corner, errors in data["interval_error"].items():
             print(f"interval_error at {corner}: " + ", ".join(f"{error:+g}" for error in errors) + " ps")
     if "dnl" in plots:

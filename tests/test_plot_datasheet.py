@@ -157,3 +157,12 @@ def test_command_fails_without_drawing(tmp_path):
     assert done.returncode != 0
     assert "is not a number" in done.stderr
     assert list(tmp_path.iterdir()) == []
+
+
+def test_interval_errors_from_the_convert_logs_keep_repeated_values():
+    # values.csv of a sign-off run keeps the two 0 ps errors at tt once; the logs beside it keep both.
+    source = ROOT / "tests" / "cases" / "plots" / "logged" / "values.csv"
+    values = plot_datasheet.read_values(source)
+    found = plot_datasheet.interval_errors(values, ["tt", "ss_hot", "ss_cold", "ff_cold"], source)
+    assert found["tt"] == [0.0, 0.0, -74.0, -37.0]
+    assert found["ss_cold"] == [11.0, 64.0, 7.0, 50.0]
