@@ -223,7 +223,7 @@ characterisation's from its own CPU count, and the checks' times are those that 
 | convert at ss_hot | 993 s, then 218 + 159 s | 9,263 | 3903 MB |
 | convert at ss_cold | 1020 s, then 256 + 179 s | 9,819 | 3903 MB |
 | convert at ff_cold | 1627 s, then 229 + 146 s | 15,032 | 3903 MB |
-| ripple at tt | 1251 s | | 3903 MB |
+| ripple at tt | 1251 s | 12406 | 3903 MB |
 | model at each corner, characterisation (core cases and aperture search) | 237 to 309 s and 167 to 190 s | | |
 | dnl, one sample at tt | 62 to 105 s | | |
 | lsb, merge, early and edges at four corners | 479, 814, 387 and 1138 s in all | | |
