@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 """Block characterisation for the model of tdc_core"""
 import argparse
+import fcntl
+import hashlib
 import math
 import os
 import pathlib
+import pickle
 import re
 import resource
 import subprocess
@@ -63,6 +66,9 @@ APERTURE_TAIL_LSB = 4.0
 APERTURE_SOLVER = {"solver": "klu noopiter bypass=1", "max_step_ps": 20000}
 
 PARAMS_NAME = "model.params"
+# Characterisations shared between benches, by their inputs
+SHARED = ROOT / "build" / "characterise"
+SOURCES = ["benches/characterise.py", "scripts/gen_dnl.py", "scripts/spice_text.py", "benches/dnl_post.py"]
 
 
 class CharacterisationError(Exception):
@@ -770,6 +776,41 @@ def characterise(header, netlist, folder, corner, out=None, slopes=True):
     write_params(params, out, header_lines)
     say(f"wrote {out}")
     return params
+
+
+def inputs_key(header, netlist, corner, slopes):
+    """Digest of everything that a characterisation reads: header, cells, included blocks and scripts."""
+    digest = hashlib.sha256()
+    for path in [header, netlist, *[ROOT / name for name in INCLUDES + SOURCES]]:
+        data = pathlib.Path(path).read_bytes()
+        digest.update(f"{len(data)}:".encode() + data)
+    digest.update(f"corner {corner} slopes {slopes}".encode())
+    return digest.hexdigest()[:24]
+
+
+def characterise_shared(header, netlist, folder, corner, slopes=True, shared=SHARED):
+    """characterise() once for each set of inputs. The convert and model benches simulate the same cells at
+    the same corner, so the second to arrive waits for the first and takes its parameters and its file."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shared = pathlib.Path(shared)
+    shared.mkdir(parents=True, exist_ok=True)
+    key = inputs_key(header, netlist, corner, slopes)
+    record = shared / f"{key}.pickle"
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if record.exists():
+            with record.open("rb") as stream:
+                made = pickle.load(stream)
+            (folder / PARAMS_NAME).write_text(made["text"])
+            say(f"parameters of {made['folder']}, characterised from the same header, cells and scripts "
+                f"({key}); no simulation here")
+            return made["params"]
+        params = characterise(header, netlist, folder, corner, slopes=slopes)
+        with record.open("wb") as stream:
+            pickle.dump({"params": params, "folder": str(folder), "text": (folder / PARAMS_NAME).read_text()},
+                        stream)
+        return params
 
 
 def summary(params):

@@ -119,9 +119,9 @@ def main(argv):
 
     # Model on the same stops
     try:
-        # The convert bench's supply is steady, so its model needs no supply slopes.
-        parameters = characterise.characterise(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                               folder / "characterise", corner, slopes=False)
+        # Characterise with the supply slopes, as the model bench does, so that one run serves both
+        parameters = characterise.characterise_shared(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                                      folder / "characterise", corner)
         run = model_sim.build(folder / "model", T_REF_PS)
         stimulus = folder / "model" / "stimulus.txt"
         model_sim.write_stimulus(stimulus, [(burst["start_s"] * 1e9,

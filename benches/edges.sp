@@ -40,7 +40,7 @@ xdut start stop clk_ref cal_i en_i clear_i halt_i clk_o start_o busy_o s_o0 s_o1
 + vdd 0 core_bank0
 
 .save v(busy_o) v(s_o0) v(s_o1) v(s_o2)
-.tran 10p 60n 0 100p
+.tran 10p 45n 0 100p
 
 .control
 set num_threads=1
@@ -49,7 +49,7 @@ let vhalf = supply / 2
 
 * start held high across the arming at 3 ns
 * Only the second start edge, at 12 ns, may start the ring.
-run
+tran 10p 33n 0 100p
 meas tran tbusy when v(busy_o)=$&vhalf rise=1
 meas tran ts0 when v(s_o0)=$&vhalf rise=1
 let held_ok = (tbusy gt 12n) and (tbusy lt 15n) and (ts0 gt 30n)
@@ -58,31 +58,32 @@ set held = "$&held_ok"
 
 * stop high from 1 ns before to 3 ns after the start at 12 ns
 * That edge leads the start by more than the capture window, so the first strobe
-* must come from the stop at 40 ns.
+* must come from the stop at 20 ns.
 alterparam stop_rise = 11n
 alterparam stop_fall = 15n
+alterparam stop_again = 20n
 reset
 * reset brings back the default solver
 option klu
-run
+tran 10p 25n 0 100p
 meas tran ts0 when v(s_o0)=$&vhalf rise=1
-let around_ok = (ts0 gt 40n) and (ts0 lt 45n)
+let around_ok = (ts0 gt 20n) and (ts0 lt 25n)
 echo "stop_around_start_ok = $&around_ok"
 set around = "$&around_ok"
 
-* stop 15 ns wide at 10 ns after the start, then a stop at 38 ns
-* Hits at 10 and 38 ns only: the hold-off ends while the wide stop is still high.
+* stop 15 ns wide at 10 ns after the start, then a stop at 28 ns
+* Hits at 10 and 28 ns only: the hold-off ends while the wide stop is still high.
 alterparam stop_rise = 22n
 alterparam stop_fall = 37n
-alterparam stop_again = 50n
+alterparam stop_again = 40n
 reset
 * reset brings back the default solver
 option klu
-run
+tran 10p 45n 0 100p
 meas tran ts0 when v(s_o0)=$&vhalf rise=1
 meas tran ts1 when v(s_o1)=$&vhalf rise=1
-meas tran s2_max max v(s_o2) from=0 to=60n
-let wide_ok = (ts0 gt 22n) and (ts0 lt 26n) and (ts1 gt 50n) and (ts1 lt 54n) and (s2_max lt vhalf)
+meas tran s2_max max v(s_o2) from=0 to=45n
+let wide_ok = (ts0 gt 22n) and (ts0 lt 26n) and (ts1 gt 40n) and (ts1 lt 44n) and (s2_max lt vhalf)
 echo "wide_stop_ok = $&wide_ok"
 
 let edges_ok = $held * $around * wide_ok

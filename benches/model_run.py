@@ -57,8 +57,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     try:
-        parameters = characterise.characterise(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                               folder, corner)
+        parameters = characterise.characterise_shared(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                                      folder, corner)
         parameter_file = folder / "model.params"
         lsb_ns = mean_lsb_ns(parameters)
         print(f"model_run: {corner}, LSB {lsb_ns * 1000:.3f} ps from the characterisation", flush=True)

@@ -379,3 +379,60 @@ def test_tap_offsets_and_lap_ticks_from_a_synthetic_ring():
     ticks = characterise.lap_ticks(waves, found, [1, 2])
     assert ticks["a"] == pytest.approx(400e-12, abs=1e-15)
     assert ticks["b"] == pytest.approx(350e-12, abs=1e-15)
+
+
+def fake_run(calls, fail=False):
+    def run(header, netlist, folder, corner, slopes=True):
+        calls.append(pathlib.Path(folder))
+        if fail:
+            raise characterise.CharacterisationError("no ring")
+        (pathlib.Path(folder) / characterise.PARAMS_NAME).write_text(f"corner {corner} from {folder}\n")
+        return {"corner": corner, "calls": len(calls)}
+    return run
+
+
+def shared_inputs(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n")
+    netlist.write_text(".subckt tdc_ring en vdd vss\n.ends\n")
+    return header, netlist
+
+
+def test_shared_characterisation_runs_once_for_the_same_inputs(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(characterise, "characterise", fake_run(calls))
+    header, netlist = shared_inputs(tmp_path)
+    first = characterise.characterise_shared(header, netlist, tmp_path / "convert", "tt", shared=tmp_path / "shared")
+    second = characterise.characterise_shared(header, netlist, tmp_path / "model", "tt", shared=tmp_path / "shared")
+    assert calls == [tmp_path / "convert"]
+    assert first == second == {"corner": "tt", "calls": 1}
+    assert (tmp_path / "model" / "model.params").read_text() == f"corner tt from {tmp_path / 'convert'}\n"
+
+
+def test_shared_characterisation_runs_again_for_other_cells_or_corner(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(characterise, "characterise", fake_run(calls))
+    header, netlist = shared_inputs(tmp_path)
+    characterise.characterise_shared(header, netlist, tmp_path / "a", "tt", shared=tmp_path / "shared")
+    characterise.characterise_shared(header, netlist, tmp_path / "b", "ss_hot", shared=tmp_path / "shared")
+    netlist.write_text(".subckt tdc_ring en vdd vss\n* a changed cell\n.ends\n")
+    characterise.characterise_shared(header, netlist, tmp_path / "c", "tt", shared=tmp_path / "shared")
+    assert calls == [tmp_path / "a", tmp_path / "b", tmp_path / "c"]
+
+
+def test_failed_shared_characterisation_is_not_reused(tmp_path, monkeypatch):
+    calls = []
+    header, netlist = shared_inputs(tmp_path)
+    monkeypatch.setattr(characterise, "characterise", fake_run(calls, fail=True))
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.characterise_shared(header, netlist, tmp_path / "a", "tt", shared=tmp_path / "shared")
+    monkeypatch.setattr(characterise, "characterise", fake_run(calls))
+    assert characterise.characterise_shared(header, netlist, tmp_path / "b", "tt",
+                                            shared=tmp_path / "shared")["calls"] == 2
+
+
+def test_shared_characterisation_without_its_header_fails(tmp_path):
+    header, netlist = shared_inputs(tmp_path)
+    with pytest.raises(OSError):
+        characterise.characterise_shared(tmp_path / "missing.spice", netlist, tmp_path / "a", "tt",
+                                         shared=tmp_path / "shared")
