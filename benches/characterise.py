@@ -571,7 +571,12 @@ def measure_halt(waves):
     halt = source_edge(waves, "halt_src", 1)
     start = source_edge(waves, "start_src", 1)
     waves.first("xengine.en", 1, start, "ring enable before the halt", halt)
-    return {"halt": waves.first("xengine.en", -1, halt) - halt}
+    waves.first("xengine.xsteer.ready", 1, start, "ready before the halt", halt)
+    closed = waves.first("xengine.xsteer.ready", -1, halt) - halt
+    stopped = waves.first("xengine.en", -1, halt) - halt
+    if stopped <= closed:
+        raise CharacterisationError("the halt stops the ring before it closes acceptance")
+    return {"halt": stopped, "halt_close": closed}
 
 
 def measure_main(waves):
@@ -711,7 +716,7 @@ def rows(params):
              "",
              "# steering",
              *[f"{name} {ns(params[name])}" for name in ("armed", "busy", "strobe", "hold_set", "rearm",
-                                                          "ring_stop_clk", "halt", "clear")],
+                                                          "ring_stop_clk", "halt", "halt_close", "clear")],
              "# stop pin to the strobe latches' clock, where ready decides whether a stop is accepted",
              f"accept {ns(params['accept'])}"]
     return lines

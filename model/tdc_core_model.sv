@@ -47,7 +47,7 @@ module tdc_core_model #(
     real   counter_delay [2][3];
     real   counter_step;
     real   armed_delay, busy_delay, accept_delay, strobe_delay, hold_set_delay, rearm_delay;
-    real   ring_stop_clk_delay, halt_delay, clear_delay;
+    real   ring_stop_clk_delay, halt_delay, halt_close_delay, clear_delay;
 
     // Read the parameter file named by +tdc_params=
     function automatic int side(input string name);
@@ -66,6 +66,7 @@ module tdc_core_model #(
         if (file == 0)
             $fatal(1, "tdc_core_model: cannot open %s", parameter_file);
         seen = 0;
+        halt_close_delay = -1.0;
         while ($fgets(line, file) > 0) begin
             name = "";
             if ($sscanf(line, "%s", name) != 1 || name.len() == 0 || name.substr(0, 0) == "#")
@@ -87,6 +88,7 @@ module tdc_core_model #(
             else if (name == "rearm") found = $sscanf(line, "%s %f", name, rearm_delay);
             else if (name == "ring_stop_clk") found = $sscanf(line, "%s %f", name, ring_stop_clk_delay);
             else if (name == "halt") found = $sscanf(line, "%s %f", name, halt_delay);
+            else if (name == "halt_close") found = $sscanf(line, "%s %f", name, halt_close_delay);
             else if (name == "clear") found = $sscanf(line, "%s %f", name, clear_delay);
             else if (name == "ring_first" || name == "ring_lap" || name == "ring_slope"
                      || name == "leaf_pin" || name == "leaf_clk") begin
@@ -127,6 +129,8 @@ module tdc_core_model #(
         $fclose(file);
         if (seen < 200 || vdd_nominal <= 0.0 || ring_lap[0] <= 0.0)
             $fatal(1, "tdc_core_model: %s holds too few parameters (%0d lines)", parameter_file, seen);
+        if (halt_close_delay < 0.0 || halt_delay <= halt_close_delay)
+            $fatal(1, "tdc_core_model: %s needs halt_close below halt", parameter_file);
     endtask
 
     // Supply at the ring
@@ -218,8 +222,8 @@ module tdc_core_model #(
 
     // Lap counters
     // Bit b of a copy at time t is bit b of the number of its ticks whose
-    // ripple to that bit has finished by t. The counters are held clear while
-    // the ring is stopped.
+    // ripple to that bit has finished by t. A stopped ring leaves the count
+    // frozen, since only the logic's clear clears the counters.
     function automatic real ripple(input int copy, input int bit_index);
         return bit_index <= 2 ? counter_delay[copy][bit_index]
                               : counter_delay[copy][2] + (bit_index - 2) * counter_step;
@@ -230,11 +234,10 @@ module tdc_core_model #(
         int   ticks, tick_code;
         real  finish;
         count = '0;
-        if (sample_ns > ring_stopped)
-            return count;
         tick_code = copy == 0 ? TICK_A : TICK_B;
         for (int b = 0; b < BITS; b++) begin
             finish = sample_ns - lap_tick[copy] - ripple(copy, b);
+            if (finish > ring_stopped) finish = ring_stopped;
             ticks = 0;
             if (finish > ring_start) begin
                 ticks = (last_before(finish) - tick_code) / LAP + 1;
@@ -285,7 +288,7 @@ module tdc_core_model #(
     // Gates, steering and banks
     logic [52:0] word [4];
     logic        start_low_seen, stop_low_seen;
-    real         armed_at, hold_until;
+    real         armed_at, hold_until, closed_at;
     int          token;
     wire         start_source = cal ? clk_ref : start_pin;
     wire         stop_source  = cal ? clk_ref : stop_pin;
@@ -309,6 +312,7 @@ module tdc_core_model #(
         ring_stopped   = 0.0;
         armed_at       = NEVER;
         hold_until     = 0.0;
+        closed_at      = NEVER;
         token          = 0;
         start_low_seen = 1'b0;
         stop_low_seen  = 1'b0;
@@ -348,6 +352,7 @@ module tdc_core_model #(
         running      = 1'b1;
         armed_at     = at_ns + armed_delay + shift;
         hold_until   = 0.0;
+        closed_at    = NEVER;
         #(busy_delay + shift);
         if (!clear) busy = 1'b1;
     endtask
@@ -367,7 +372,7 @@ module tdc_core_model #(
         shift = calibrating ? leaf_clk[0] - leaf_pin[0] : 0.0;
         decide = at_ns + accept_delay + shift;
         #(decide - $realtime);
-        if (!running || clear || token >= 4 || decide < armed_at || decide < hold_until)
+        if (!running || clear || token >= 4 || decide < armed_at || decide < hold_until || decide >= closed_at)
             return;
         bank = token;
         token++;
@@ -400,12 +405,14 @@ module tdc_core_model #(
         if ($realtime >= ring_stopped) running = 1'b0;
     endtask
 
-    // Halt stops the ring and leaves the strobes set
+    // Halt closes acceptance, then stops the ring and leaves the strobes set
     always @(posedge halt)
-        if (running)
+        if (running) begin
+            if ($realtime + halt_close_delay < closed_at) closed_at = $realtime + halt_close_delay;
             fork
                 stop_ring($realtime + halt_delay);
             join_none
+        end
 
     // Clear the banks, the token and busy
     always @(posedge clear) begin

@@ -248,7 +248,7 @@ def small_params():
             "lap_tick": (400e-12, 350e-12),
             "counter": {(copy, bit): (235 + 80 * bit) * 1e-12 for copy in "ab" for bit in range(3)},
             "counter_step": 99e-12, "armed": 0.65e-9, "busy": 0.66e-9, "strobe": 1.67e-9, "hold_set": 1.93e-9,
-            "rearm": 0.69e-9, "ring_stop_clk": 2.05e-9, "halt": 0.59e-9, "clear": 0.5e-9,
+            "rearm": 0.69e-9, "ring_stop_clk": 2.05e-9, "halt": 1.59e-9, "halt_close": 0.21e-9, "clear": 0.5e-9,
             "accept": 1.2e-9}
 
 
@@ -267,8 +267,8 @@ def test_parameter_file_lines(tmp_path):
     assert "lapclk_clk 1.909000 1.908000" in lines
     names = [line.split()[0] for line in lines if line and not line.startswith("#")]
     assert names.count("ring_first") == 61 and names.count("ring_lap") == 62 and names.count("tap") == 31
-    for name in ("armed", "busy", "strobe", "hold_set", "rearm", "ring_stop_clk", "halt", "clear", "resolution",
-                 "counter_step", "lap_tick", "start_clk", "accept"):
+    for name in ("armed", "busy", "strobe", "hold_set", "rearm", "ring_stop_clk", "halt", "halt_close", "clear",
+                 "resolution", "counter_step", "lap_tick", "start_clk", "accept"):
         assert names.count(name) == 1
 
 
