@@ -84,38 +84,7 @@ Xcount lapa lapb clear
 + qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
 + vdd 0 tdc_lapcnt
 
-* add estimated wire loads on the tap lines and the lap clock steering load
-Xwire0 t0 c0 0 core_tap_line
-Xwire1 t1 c1 0 core_tap_line
-Xwire2 t2 c2 0 core_tap_line
-Xwire3 t3 c3 0 core_tap_line
-Xwire4 t4 c4 0 core_tap_line
-Xwire5 t5 c5 0 core_tap_line
-Xwire6 t6 c6 0 core_tap_line
-Xwire7 t7 c7 0 core_tap_line
-Xwire8 t8 c8 0 core_tap_line
-Xwire9 t9 c9 0 core_tap_line
-Xwire10 t10 c10 0 core_tap_line
-Xwire11 t11 c11 0 core_tap_line
-Xwire12 t12 c12 0 core_tap_line
-Xwire13 t13 c13 0 core_tap_line
-Xwire14 t14 c14 0 core_tap_line
-Xwire15 t15 c15 0 core_tap_line
-Xwire16 t16 c16 0 core_tap_line
-Xwire17 t17 c17 0 core_tap_line
-Xwire18 t18 c18 0 core_tap_line
-Xwire19 t19 c19 0 core_tap_line
-Xwire20 t20 c20 0 core_tap_line
-Xwire21 t21 c21 0 core_tap_line
-Xwire22 t22 c22 0 core_tap_line
-Xwire23 t23 c23 0 core_tap_line
-Xwire24 t24 c24 0 core_tap_line
-Xwire25 t25 c25 0 core_tap_line
-Xwire26 t26 c26 0 core_tap_line
-Xwire27 t27 c27 0 core_tap_line
-Xwire28 t28 c28 0 core_tap_line
-Xwire29 t29 c29 0 core_tap_line
-Xwire30 t30 c30 0 core_tap_line
+* add the lap clock steering load
 Csteer_a lapa 0 10f
 Csteer_b lapb 0 10f
 

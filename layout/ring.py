@@ -34,6 +34,7 @@ DUMMY_W = 0.42
 
 # Floor plan (um)
 UNIT_PITCH = 5.5        # bank unit pitch, one t/c pair per unit
+BANK_SPAN = 45.0        # tap lines below the ring, across the places of the four banks
 SLOT = 2 * UNIT_PITCH   # one stage and its tap buffer
 COLUMN = 1.0            # gate pitch inside a slot
 RING_GATE_X = 5.3       # ring stage gate inside its slot
@@ -82,6 +83,7 @@ class Layout:
     def __init__(self):
         self.cell = gdstk.Cell(CELL)
         self.wire_lengths = {}
+        self.tap_lines = {}
 
     def rect(self, layer, x0, y0, x1, y1):
         if x1 < x0:
@@ -459,17 +461,22 @@ def build():
     dummy(right_b, rows, lap_u - 2 * COLUMN, "p")
     rails(layout, rows, x_left, x_right)
 
-    # run every tap line on met3 from the top of row A to the bottom edge
+    # run every tap line on met3 from the top of row A down across the banks' places
+    # The far end is labelled, because that is where the banks connect.
     top = rows.rail
-    bottom = -rows.rail - 0.8
+    edge = -rows.rail - 0.8
+    bottom = edge - BANK_SPAN
     for stage, slot in slots.items():
         for kind in ("t", "c"):
             x = slot[kind]
             layout.rect(MET3, x - LINE / 2, bottom, x + LINE / 2, top)
             layout.label(MET3, f"{kind}{stage}", x, bottom + 0.2)
+            layout.tap_lines[f"{kind}{stage}"] = (x, bottom, top)
+
+    # end the lap clocks at the ring's edge, for the counters beside the banks
     for name, (x, y) in outputs.items():
-        layout.rect(MET3, x - LINE / 2, bottom, x + LINE / 2, y)
-        layout.label(MET3, name, x, bottom + 0.2)
+        layout.rect(MET3, x - LINE / 2, edge, x + LINE / 2, y)
+        layout.label(MET3, name, x, edge + 0.2)
 
     # take en on met2 to the left edge
     en_x, en_y = slots[0]["en"]

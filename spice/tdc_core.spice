@@ -133,38 +133,7 @@ xcount lapa lapb clr
 + qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
 + vdd vss tdc_lapcnt
 
-* estimated wire loads: tap lines of 45 um to four banks, local routes
-xw0 t0 c0 vss core_tap_line
-xw1 t1 c1 vss core_tap_line
-xw2 t2 c2 vss core_tap_line
-xw3 t3 c3 vss core_tap_line
-xw4 t4 c4 vss core_tap_line
-xw5 t5 c5 vss core_tap_line
-xw6 t6 c6 vss core_tap_line
-xw7 t7 c7 vss core_tap_line
-xw8 t8 c8 vss core_tap_line
-xw9 t9 c9 vss core_tap_line
-xw10 t10 c10 vss core_tap_line
-xw11 t11 c11 vss core_tap_line
-xw12 t12 c12 vss core_tap_line
-xw13 t13 c13 vss core_tap_line
-xw14 t14 c14 vss core_tap_line
-xw15 t15 c15 vss core_tap_line
-xw16 t16 c16 vss core_tap_line
-xw17 t17 c17 vss core_tap_line
-xw18 t18 c18 vss core_tap_line
-xw19 t19 c19 vss core_tap_line
-xw20 t20 c20 vss core_tap_line
-xw21 t21 c21 vss core_tap_line
-xw22 t22 c22 vss core_tap_line
-xw23 t23 c23 vss core_tap_line
-xw24 t24 c24 vss core_tap_line
-xw25 t25 c25 vss core_tap_line
-xw26 t26 c26 vss core_tap_line
-xw27 t27 c27 vss core_tap_line
-xw28 t28 c28 vss core_tap_line
-xw29 t29 c29 vss core_tap_line
-xw30 t30 c30 vss core_tap_line
+* estimated wire loads of the local routes
 cwlapa lapa vss 10f
 cwlapb lapb vss 10f
 cwen en vss 10f
@@ -181,11 +150,6 @@ cws1 s1 vss 10f
 cws2 s2 vss 10f
 cws3 s3 vss 10f
 .ends tdc_engine
-
-.subckt core_tap_line t c vss
-cwt t vss 8f
-cwc c vss 8f
-.ends core_tap_line
 
 .subckt core_inv y a vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

@@ -58,3 +58,27 @@ def test_wire_mismatch_is_refused():
     del layout.wire_lengths["n30"]
     with pytest.raises(ValueError):
         ring.check_wires(layout)
+
+
+def test_tap_lines_cross_the_banks_at_the_unit_pitch():
+    layout, rows, _ = ring.build()
+    lines = layout.tap_lines
+    assert sorted(lines) == sorted(f"{kind}{k}" for kind in "tc" for k in range(31))
+    edge = -rows.rail - 0.8
+    for name, (x, bottom, top) in lines.items():
+        print(f"{name}: x {x:.3f} um, {edge - bottom:.2f} um below the ring")
+        assert edge - bottom == pytest.approx(45, abs=1)
+        assert top >= rows.rail
+    x_all = sorted(x for x, _, _ in lines.values())
+    steps = {round(b - a, 3) for a, b in zip(x_all, x_all[1:])}
+    assert steps == {ring.UNIT_PITCH / 2}
+    for k in range(31):
+        assert lines[f"c{k}"][0] - lines[f"t{k}"][0] == pytest.approx(ring.UNIT_PITCH / 2)
+
+
+def test_tap_ports_sit_at_the_far_end_of_their_lines():
+    layout, _, _ = ring.build()
+    places = labels(layout)
+    for name, (x, bottom, _) in layout.tap_lines.items():
+        assert places[name][0] == pytest.approx(x)
+        assert places[name][1] == pytest.approx(bottom + 0.2)
