@@ -131,7 +131,10 @@ class Rows:
         self.p_bottom = self.gate + 0.33
         # keep the tap and lap drops on the drain strips even with narrow PMOS
         self.p_top = max(self.p_bottom + max(p_widths), self.gate + 2.10)
-        self.rail = self.p_top + 0.60
+        # The tap buffers and lap drivers source from their own met1 rail inside the vdd
+        # rail, so that their supply current can be read apart from the ring's.
+        self.tap_rail = self.p_top + 0.30
+        self.rail = self.tap_rail + 0.60
         self.well = self.n_top + 0.38
         self.gp_pad = self.n_bottom + 0.15
         self.gn_pad = self.gate + 0.50
@@ -206,10 +209,14 @@ def met2_track(frame, u0, u1, v):
     frame.rect(MET2, u0, v - TRACK / 2, u1, v + TRACK / 2)
 
 
-def inverter(frame, rows, g, n_width, p_width):
+def inverter(frame, rows, g, n_width, p_width, tap=False):
     """Sources to the rails on the left, drains joined on the right, input pad left of the gate."""
     draw_mos(frame, rows, g, "n", n_width, 0.0, rows.gate, gate_pad=rows.gate)
-    draw_mos(frame, rows, g, "p", p_width, rows.rail, rows.gate, gate_pad=rows.gate)
+    if tap:
+        draw_mos(frame, rows, g, "p", p_width, rows.tap_rail, rows.gate, gate_pad=rows.gate)
+        mcon(frame, g - SD_CONTACT, rows.tap_rail)
+    else:
+        draw_mos(frame, rows, g, "p", p_width, rows.rail, rows.gate, gate_pad=rows.gate)
     return poly_contact(frame, g, rows.gate)
 
 
@@ -266,16 +273,16 @@ def stage_slot(layout, rows, stage, x0, turned, lines):
     stack_to_met2(frame, drain, rows.ring)
 
     # feed the input inverter of the tap buffer from the ring node
-    bn_pad = inverter(frame, rows, g1, TAP_BN_W, TAP_BP_W)
+    bn_pad = inverter(frame, rows, g1, TAP_BN_W, TAP_BP_W, tap=True)
     frame.rect(LI, drain - LI_HALF, rows.gate - 0.095, bn_pad, rows.gate + 0.095)
 
     # feed the t inverter from x
-    t_pad = inverter(frame, rows, g2, TAP_TN_W, TAP_TP_W)
+    t_pad = inverter(frame, rows, g2, TAP_TN_W, TAP_TP_W, tap=True)
     x_drain = g1 + SD_CONTACT
     frame.rect(LI, x_drain - LI_HALF, rows.gate - 0.095, t_pad, rows.gate + 0.095)
 
     # add the lap pick-off inverter
-    y_pad = inverter(frame, rows, g3, TAP_YN_W, TAP_YP_W)
+    y_pad = inverter(frame, rows, g3, TAP_YN_W, TAP_YP_W, tap=True)
 
     # draw the pass gate for the c line, n gate on vdd and p gate on vss
     draw_mos(frame, rows, g4, "n", TAP_GN_W, rows.gate, rows.c_track, gate_pad=rows.gn_pad)
@@ -338,8 +345,8 @@ def lap_drivers(layout, rows, x0, pads):
         z_pad = frame.x0 + SLOT - pad_x
         g_z = z_pad + PAD_OFFSET
         g_l = g_z + COLUMN
-        inverter(frame, rows, g_z, LAP_ZN_W, LAP_ZP_W)
-        l_pad = inverter(frame, rows, g_l, LAP_LN_W, LAP_LP_W)
+        inverter(frame, rows, g_z, LAP_ZN_W, LAP_ZP_W, tap=True)
+        l_pad = inverter(frame, rows, g_l, LAP_LN_W, LAP_LP_W, tap=True)
         frame.rect(LI, g_z + SD_CONTACT - LI_HALF, rows.gate - 0.095, l_pad, rows.gate + 0.095)
         stack_to_met2(frame, z_pad, rows.gate)
         via2(frame, z_pad, rows.gate)
@@ -361,6 +368,7 @@ def rails(layout, rows, x0, x1):
         layout.rect(PSDM, x0 + 0.05, sign * (rows.p_bottom - 0.2), x1 - 0.05, y - sign * 0.30)
         layout.rect(NSDM, x0 + 0.05, sign * 0.30, x1 - 0.05, sign * (rows.n_top + 0.2))
         rail_strip(layout, x0, x1, y)
+        layout.rect(MET1, x0, sign * rows.tap_rail - 0.17, x1, sign * rows.tap_rail + 0.17)
     layout.rect(TAP, x0 + 0.2, -0.17, x1 - 0.2, 0.17)
     layout.rect(PSDM, x0 + 0.05, -0.30, x1 - 0.05, 0.30)
     rail_strip(layout, x0, x1, 0.0)
@@ -483,15 +491,17 @@ def build():
     layout.rect(MET2, x_left, en_y - TRACK / 2, en_x, en_y + TRACK / 2)
     layout.label(MET2, "en", x_left + 0.2, en_y, half=0.07)
 
-    # join both vdd rails at the right end
+    # join both vdd rails and both tap rails at the right end
     strap = x_right - 0.4
-    layout.rect(MET2, strap - 0.2, -rows.rail - 0.2, strap + 0.2, rows.rail + 0.2)
-    for y in (-rows.rail, rows.rail):
-        layout.rect(VIA1, strap - 0.075, y - 0.075, strap + 0.075, y + 0.075)
+    for x, y_rail in ((strap, rows.rail), (strap - 0.8, rows.tap_rail)):
+        layout.rect(MET2, x - 0.2, -y_rail - 0.2, x + 0.2, y_rail + 0.2)
+        for y in (-y_rail, y_rail):
+            layout.rect(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
     # label the supplies on the rails
     layout.label(MET1, "vss", x_left + 0.3, 0.0)
     layout.label(MET1, "vdd", x_left + 0.3, rows.rail)
+    layout.label(MET1, "vdd_tap", x_left + 0.3, rows.tap_rail)
 
     layout.rect(BOUNDARY, x_left, bottom, x_right, rows.rail + 0.35)
     return layout, rows, (x_right - x_left, rows.rail + 0.35 - bottom)

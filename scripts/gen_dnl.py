@@ -60,7 +60,7 @@ def netlist(root="$ROOT", includes=(), extra=(), title="* Fine-code DNL of the r
             "xstart2p en clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
             "",
             "* run the ring, whose extraction carries the tap lines",
-            wrap(["xring", "en", *taps, "lapa", "lapb", "vdd", "0", "tdc_ring"]),
+            wrap(["xring", "en", *taps, "lapa", "lapb", "vdd", "vdd", "0", "tdc_ring"]),
             "",
             "* The lap clocks carry an estimate of the first counter stage, the steering inputs and",
             "* their wires, since they reach the tap lines only through two inverters.",

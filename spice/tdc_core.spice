@@ -127,7 +127,7 @@ xclr clr run vdd vss core_invx4
 xring en
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30
-+ lapa lapb vdd vss tdc_ring
++ lapa lapb vdd vdd vss tdc_ring
 xcount lapa lapb clr
 + qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9 qa10
 + qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10

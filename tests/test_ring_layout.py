@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "layout"))
 ring = importlib.import_module("ring")
 
-PORTS = {"en", "lapa", "lapb", "vdd", "vss"} | {f"{kind}{k}" for kind in "tc" for k in range(31)}
+PORTS = {"en", "lapa", "lapb", "vdd", "vdd_tap", "vss"} | {f"{kind}{k}" for kind in "tc" for k in range(31)}
 
 
 def labels(layout):
