@@ -532,11 +532,11 @@ def main():
     wire = next(iter(layout.wire_lengths.values()))
     print(f"ring.py: {args.out}, {size[0]:.2f} um by {size[1]:.2f} um, ring wires {wire:.3f} um each")
     if args.png:
-        draw_png(layout.cell, args.png)
+        draw_png(layout.cell, rows, args.png)
     return 0
 
 
-def draw_png(cell, png):
+def draw_png(cell, rows, png):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -546,21 +546,28 @@ def draw_png(cell, png):
     styles = [(NWELL, "#f2e6c9"), (DIFF, "#3a9a3a"), (TAP, "#1f5f1f"), (POLY, "#cc3333"),
               (LI, "#8e5bb5"), (MET1, "#3b6fd4"), (MET2, "#e08a1e"), (MET3, "#14a3a3")]
     (x0, y0), (x1, y1) = cell.bounding_box()
-    figure, (whole, zoom) = plt.subplots(2, 1, figsize=(16, 7.5), dpi=100,
-                                         gridspec_kw={"height_ratios": [1, 3.2]})
-    for axes, right in ((whole, x1), (zoom, x0 + 3 * SLOT)):
+    figure, (whole, zoom) = plt.subplots(2, 1, figsize=(10, 7.6), dpi=80,
+                                         gridspec_kw={"height_ratios": [1.25, 1]})
+    views = ((whole, x1, y0), (zoom, x0 + 3 * SLOT, -rows.rail - 3.0))
+    for axes, right, bottom in views:
         for layer, colour in styles:
             shapes = [p.points for p in cell.polygons if (p.layer, p.datatype) == layer]
             axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
                                                alpha=0.55 if layer[0] >= 67 else 0.8))
         axes.set_xlim(x0, right)
-        axes.set_ylim(y0, y1)
+        axes.set_ylim(bottom, y1)
         axes.set_aspect("equal")
         axes.set_ylabel("um")
-    whole.set_title("tdc_ring from layout/ring.py: row A (top) holds stages 0 to 15 left to right, "
-                    "row B (bottom) stages 16 to 30 right to left", fontsize=10)
+
+    # mark where the four banks are stacked under the ring
+    edge = -rows.rail - 0.8
+    for bank in range(1, 4):
+        whole.axhline(edge - bank * BANK_SPAN / 4, color="#888888", linewidth=0.6, linestyle="--")
+    whole.set_title("tdc_ring from layout/ring.py: the two ring rows at the top, and the 62 tap lines "
+                    f"on met3 running {BANK_SPAN:g} um down across the places of banks 0 to 3",
+                    fontsize=9)
     zoom.set_title("left end: stage 0 (NAND) and stages 1, 2 above, stages 30 and 29 below; "
-                   "tap lines on met3 leave the bottom edge", fontsize=10)
+                   "vdd_tap rails inside the vdd rails", fontsize=9)
     zoom.set_xlabel("um")
     figure.tight_layout()
     figure.savefig(png)

@@ -82,3 +82,12 @@ def test_tap_ports_sit_at_the_far_end_of_their_lines():
     for name, (x, bottom, _) in layout.tap_lines.items():
         assert places[name][0] == pytest.approx(x)
         assert places[name][1] == pytest.approx(bottom + 0.2)
+
+
+def test_tap_supply_has_its_own_rail_inside_the_vdd_rail():
+    layout, rows, _ = ring.build()
+    places = labels(layout)
+    print(f"p diffusion top {rows.p_top:.2f} um, vdd_tap rail {rows.tap_rail:.2f} um, vdd rail {rows.rail:.2f} um")
+    assert rows.p_top < rows.tap_rail < rows.rail
+    assert places["vdd_tap"][1] == pytest.approx(rows.tap_rail)
+    assert places["vdd"][1] == pytest.approx(rows.rail)
