@@ -377,24 +377,29 @@ The ring cell ``tdc_ring`` is drawn by ``layout/ring.py`` with gdstk. ``make lay
 width is a named value at the top of the script, taken from ``spice/tdc_ring.spice``, and the rows grow
 with the largest device, so a new width is one edit in each of the two files.
 
-The cell is 178.2 um wide and 10.33 um high. It holds two rows that share the vss rail at y = 0, with a
-vdd rail 4.59 um above and one 4.59 um below it. Row A, the upper row, holds stages 0 to 15 from left to
+The cell is 178.2 um wide and 55.93 um high, of which the two rows take the top 10.93 um and the tap
+lines the rest. The rows share the vss rail at y = 0, with a vdd rail 4.89 um above and one 4.89 um
+below it, and a vdd_tap rail on met1 0.6 um inside each vdd rail. Row A, the upper row, holds stages 0 to 15 from left to
 right. Row B is turned by 180 degrees and holds stages 16 to 30 from right to left, shifted by one unit
 pitch against row A. Each stage sits in an 11 um slot with its tap buffer beside it: the ring inverter
 (the NAND2 in stage 0), the input inverter, the t inverter, the lap pick-off inverter and the pass gate
 for the c line. The lap drivers sit at the right end of row B, below stage 15. Each row ends in one
 shorted NMOS and one shorted PMOS at both ends. The n-well of each row is tied by a continuous n-tap
-under its vdd rail and the substrate by the p-tap under the vss rail, and a met2 strap at the right end
-joins the two vdd rails.
+under its vdd rail and the substrate by the p-tap under the vss rail. The ring stages and the dummies
+source from vdd. The PMOS of the tap buffers and the lap drivers source from vdd_tap, with their bodies
+in the n-well on vdd, so the current of the tap buffers and their lines can be read on its own pin. Two
+met2 straps at the right end join the two vdd rails and the two vdd_tap rails. In the macro both pins
+are tied to the same supply.
 
 Every ring wire, the turn from stage 15 to stage 16 and the wrap from stage 30 to stage 0 included, is
 10.485 um of met2 between the via stacks of its driver and its load. The script bends the turn and the
 wrap to that length and refuses to write a layout whose ring wires differ.
 
-The taps leave the bottom edge on met3 lines 0.4 um wide, which run from the upper vdd rail to the
-bottom edge, so every line has the same length. The bank unit pitch is 5.5 um. Unit i spans x = 5.5 i to
-5.5 (i + 1) um from the left edge of the cell, with its t line at 1.375 um and its c line at 4.125 um
-into the unit. Unit 2j carries stage j (j = 0 to 15) and unit 2j + 1 carries stage 30 - j (j = 0 to 14),
+The tap lines are part of the cell. Each is a met3 line 0.4 um wide that runs from the upper vdd rail
+across both rows and then 45 um below them, across the places of the four banks, so every line has the
+same length of 55.58 um. Its port is labelled at the far end, where the last bank connects. The bank
+unit pitch is 5.5 um. Unit i spans x = 5.5 i to 5.5 (i + 1) um from the left edge of the cell, with its
+t line at 1.375 um and its c line at 4.125 um into the unit. Unit 2j carries stage j (j = 0 to 15) and unit 2j + 1 carries stage 30 - j (j = 0 to 14),
 so from the left the units carry stages 0, 30, 1, 29, 2, 28 and so on up to 14, 16, 15. The bank must
 place its units in the same order.
 
@@ -409,28 +414,80 @@ place its units in the same order.
      - bottom edge, one unit each as above
    * - lapa, lapb
      - met3
-     - bottom edge, at x = 174.0 um and x = 172.0 um
+     - lower edge of row B, 5.49 um below the vss rail, at x = 174.0 um and x = 172.0 um
    * - en
      - met2
      - left edge, 3.64 um above the vss rail
-   * - vdd, vss
+   * - vdd, vdd_tap, vss
      - met1
      - rails across the whole cell
 
 .. image:: ring_layout.png
 
 The extracted ring (``signoff run signoff/ring.toml``, Magic with capacitance only) passes Magic's DRC,
-the kit's KLayout deck and netgen's LVS. Its wiring capacitance comes to 441.5 fF. Each ring node
-carries about 2.74 fF of wire (2.56 fF on the turn, 3.03 fF on the NAND output), each t line 2.6 fF and
-each c line 2.8 fF inside the cell, before the lines to the banks. These node figures add up the
-capacitors of that run's extracted netlist, ``build/signoff/ring/netlists/tdc_ring.spice``. On the
-extracted ring the LSB at tt is 73.9 ps (``signoff sim signoff/tdc.toml lsb --corner tt``, 689 uA of
-supply current for the ring, the lines and the counters) against a budget of 70 to 78 ps. The ring row
-of ``signoff/ring.toml``, whose bench (``benches/ring_lsb.sp``) applies the same loads with the supply
-on from the start, gives 73.87 ps in the same run as the DRC and LVS results above.
+the kit's KLayout deck and netgen's LVS, and the planted fault of that configuration (the lapb driver's
+missing via2) fails LVS. Its wiring capacitance comes to 686.8 fF. Each ring node carries 2.56 to
+3.06 fF of wire, with a mean of 2.74 fF. Each t line carries 6.55 to 6.81 fF and each c line 6.75 to
+6.89 fF over its whole length, of which 1.8 fF couples a t line to its own c line, which switches the
+other way, and about 1.5 fF to the neighbouring line of another tap. These node figures add up the
+capacitors of that run's extracted netlist, ``build/signoff/ring/netlists/tdc_ring.spice``. The
+benches load the lines with the banks alone, since the lines' wire is in the extraction.
 
-The same lsb command at the other corners gives 109.8 ps and 410 uA at ss_cold and 54.4 ps and 1020 uA
-at ff_cold on the extracted ring, which starts with one circulating edge at all three corners.
+The lsb bench (``signoff sim signoff/tdc.toml lsb --corner C``) runs the extracted ring with four bank
+loads, both lap counters, the receivers, the path gates, the steering and the ring enable, and it reads
+the supply current of each part from its own source over the same four laps as the LSB. Every figure
+below comes from one such run at each corner. The ring starts with one circulating edge at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - LSB (ps)
+     - 74.18
+     - 107.85
+     - 110.11
+     - 54.63
+   * - ring stages, vdd of tdc_ring (uA)
+     - 123.8
+     - 77.7
+     - 71.6
+     - 184.5
+   * - tap buffers with their lines and the lap drivers, vdd_tap (uA)
+     - 452.5
+     - 285.5
+     - 272.1
+     - 667.0
+   * - lap counters (uA)
+     - 55.5
+     - 36.0
+     - 32.5
+     - 81.5
+   * - receivers, gates, steering and ring enable (uA)
+     - 27.2
+     - 17.8
+     - 15.6
+     - 40.3
+   * - four bank loads at rest (uA)
+     - -0.3
+     - 0.0
+     - -0.1
+     - -0.8
+   * - total from the feed (uA)
+     - 658.7
+     - 417.0
+     - 391.6
+     - 972.6
+
+The bank loads draw no supply current of their own while their strobes are low, and their figure stays
+within 1 uA of zero. The charge that their unit inputs take from the lines is drawn through the tap
+buffers. The ring row of ``signoff/ring.toml``, whose bench (``benches/ring_lsb.sp``) applies the loads of
+the older lsb bench (a start through an inverter pair, the counters cleared by the start) with the
+supply on from the start, gives 73.99 ps at tt (``signoff sim signoff/ring.toml ring --corner tt``).
 
 Plots
 -----

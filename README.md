@@ -23,7 +23,7 @@ size beside the device.
 
 | Cell | File | Contents |
 |---|---|---|
-| tdc_ring | spice/tdc_ring.spice | NAND2 stage 0 and 30 inverters, 31 tap buffers (t through an inverter, c through a transmission gate), lap-clock drivers on taps 14 and 15 |
+| tdc_ring | spice/tdc_ring.spice | NAND2 stage 0 and 30 inverters, 31 tap buffers (t through an inverter, c through a transmission gate), lap-clock drivers on taps 14 and 15; the tap buffers and lap drivers source from their own pin vdd_tap, which tdc_engine ties to vdd |
 | tdc_unit | spice/tdc_unit.spice | StrongARM latch with a balanced output buffer, holding its decision while the strobe is high |
 | tdc_lapbit | spice/tdc_lapbit.spice | static latch for one lap-counter bit, closed by the strobe |
 | tdc_bank | spice/tdc_bank.spice | 31 phase units, 22 lap latches, balanced strobe tree |
@@ -40,6 +40,8 @@ because d_cosim needs one bridge line for each of the 220 logic inputs, and `mak
 when a committed copy differs from the generator's output.
 
 The ring is drawn: layout/ring.py writes build/layout/tdc_ring.gds (`make layout`, part of `make all`).
+The tap lines are drawn with it, 45 um down across the places of the four banks, so their wire
+capacitance and coupling come from the extraction and no bench adds an estimate for them.
 signoff/ring.toml holds it to DRC, LVS and extraction with its own LSB row, and every bench of
 signoff/tdc.toml simulates its extraction. Its size, tap order and extracted figures are in the
 datasheet's section Ring layout.
