@@ -37,7 +37,7 @@ Xstart2p en clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 Xring en
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30
-+ lapa lapb vdd 0 tdc_ring
++ lapa lapb vdd vdd 0 tdc_ring
 
 * hold the strobe of bank 0 low
 Xhold0n strobe0 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -85,38 +85,7 @@ Xcount lapa lapb clear
 + qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
 + vdd 0 tdc_lapcnt
 
-* add estimated wire loads on the tap lines and the lap clock steering load
-Xwire0 t0 c0 0 core_tap_line
-Xwire1 t1 c1 0 core_tap_line
-Xwire2 t2 c2 0 core_tap_line
-Xwire3 t3 c3 0 core_tap_line
-Xwire4 t4 c4 0 core_tap_line
-Xwire5 t5 c5 0 core_tap_line
-Xwire6 t6 c6 0 core_tap_line
-Xwire7 t7 c7 0 core_tap_line
-Xwire8 t8 c8 0 core_tap_line
-Xwire9 t9 c9 0 core_tap_line
-Xwire10 t10 c10 0 core_tap_line
-Xwire11 t11 c11 0 core_tap_line
-Xwire12 t12 c12 0 core_tap_line
-Xwire13 t13 c13 0 core_tap_line
-Xwire14 t14 c14 0 core_tap_line
-Xwire15 t15 c15 0 core_tap_line
-Xwire16 t16 c16 0 core_tap_line
-Xwire17 t17 c17 0 core_tap_line
-Xwire18 t18 c18 0 core_tap_line
-Xwire19 t19 c19 0 core_tap_line
-Xwire20 t20 c20 0 core_tap_line
-Xwire21 t21 c21 0 core_tap_line
-Xwire22 t22 c22 0 core_tap_line
-Xwire23 t23 c23 0 core_tap_line
-Xwire24 t24 c24 0 core_tap_line
-Xwire25 t25 c25 0 core_tap_line
-Xwire26 t26 c26 0 core_tap_line
-Xwire27 t27 c27 0 core_tap_line
-Xwire28 t28 c28 0 core_tap_line
-Xwire29 t29 c29 0 core_tap_line
-Xwire30 t30 c30 0 core_tap_line
+* add the lap clock steering load
 Csteer_a lapa 0 10f
 Csteer_b lapb 0 10f
 

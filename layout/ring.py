@@ -34,6 +34,7 @@ DUMMY_W = 0.42
 
 # Floor plan (um)
 UNIT_PITCH = 5.5        # bank unit pitch, one t/c pair per unit
+BANK_SPAN = 45.0        # tap lines below the ring, across the places of the four banks
 SLOT = 2 * UNIT_PITCH   # one stage and its tap buffer
 COLUMN = 1.0            # gate pitch inside a slot
 RING_GATE_X = 5.3       # ring stage gate inside its slot
@@ -82,6 +83,7 @@ class Layout:
     def __init__(self):
         self.cell = gdstk.Cell(CELL)
         self.wire_lengths = {}
+        self.tap_lines = {}
 
     def rect(self, layer, x0, y0, x1, y1):
         if x1 < x0:
@@ -129,7 +131,10 @@ class Rows:
         self.p_bottom = self.gate + 0.33
         # keep the tap and lap drops on the drain strips even with narrow PMOS
         self.p_top = max(self.p_bottom + max(p_widths), self.gate + 2.10)
-        self.rail = self.p_top + 0.60
+        # The tap buffers and lap drivers source from their own met1 rail inside the vdd
+        # rail, so that their supply current can be read apart from the ring's.
+        self.tap_rail = self.p_top + 0.30
+        self.rail = self.tap_rail + 0.60
         self.well = self.n_top + 0.38
         self.gp_pad = self.n_bottom + 0.15
         self.gn_pad = self.gate + 0.50
@@ -204,10 +209,14 @@ def met2_track(frame, u0, u1, v):
     frame.rect(MET2, u0, v - TRACK / 2, u1, v + TRACK / 2)
 
 
-def inverter(frame, rows, g, n_width, p_width):
+def inverter(frame, rows, g, n_width, p_width, tap=False):
     """Sources to the rails on the left, drains joined on the right, input pad left of the gate."""
     draw_mos(frame, rows, g, "n", n_width, 0.0, rows.gate, gate_pad=rows.gate)
-    draw_mos(frame, rows, g, "p", p_width, rows.rail, rows.gate, gate_pad=rows.gate)
+    if tap:
+        draw_mos(frame, rows, g, "p", p_width, rows.tap_rail, rows.gate, gate_pad=rows.gate)
+        mcon(frame, g - SD_CONTACT, rows.tap_rail)
+    else:
+        draw_mos(frame, rows, g, "p", p_width, rows.rail, rows.gate, gate_pad=rows.gate)
     return poly_contact(frame, g, rows.gate)
 
 
@@ -264,16 +273,16 @@ def stage_slot(layout, rows, stage, x0, turned, lines):
     stack_to_met2(frame, drain, rows.ring)
 
     # feed the input inverter of the tap buffer from the ring node
-    bn_pad = inverter(frame, rows, g1, TAP_BN_W, TAP_BP_W)
+    bn_pad = inverter(frame, rows, g1, TAP_BN_W, TAP_BP_W, tap=True)
     frame.rect(LI, drain - LI_HALF, rows.gate - 0.095, bn_pad, rows.gate + 0.095)
 
     # feed the t inverter from x
-    t_pad = inverter(frame, rows, g2, TAP_TN_W, TAP_TP_W)
+    t_pad = inverter(frame, rows, g2, TAP_TN_W, TAP_TP_W, tap=True)
     x_drain = g1 + SD_CONTACT
     frame.rect(LI, x_drain - LI_HALF, rows.gate - 0.095, t_pad, rows.gate + 0.095)
 
     # add the lap pick-off inverter
-    y_pad = inverter(frame, rows, g3, TAP_YN_W, TAP_YP_W)
+    y_pad = inverter(frame, rows, g3, TAP_YN_W, TAP_YP_W, tap=True)
 
     # draw the pass gate for the c line, n gate on vdd and p gate on vss
     draw_mos(frame, rows, g4, "n", TAP_GN_W, rows.gate, rows.c_track, gate_pad=rows.gn_pad)
@@ -336,8 +345,8 @@ def lap_drivers(layout, rows, x0, pads):
         z_pad = frame.x0 + SLOT - pad_x
         g_z = z_pad + PAD_OFFSET
         g_l = g_z + COLUMN
-        inverter(frame, rows, g_z, LAP_ZN_W, LAP_ZP_W)
-        l_pad = inverter(frame, rows, g_l, LAP_LN_W, LAP_LP_W)
+        inverter(frame, rows, g_z, LAP_ZN_W, LAP_ZP_W, tap=True)
+        l_pad = inverter(frame, rows, g_l, LAP_LN_W, LAP_LP_W, tap=True)
         frame.rect(LI, g_z + SD_CONTACT - LI_HALF, rows.gate - 0.095, l_pad, rows.gate + 0.095)
         stack_to_met2(frame, z_pad, rows.gate)
         via2(frame, z_pad, rows.gate)
@@ -359,6 +368,7 @@ def rails(layout, rows, x0, x1):
         layout.rect(PSDM, x0 + 0.05, sign * (rows.p_bottom - 0.2), x1 - 0.05, y - sign * 0.30)
         layout.rect(NSDM, x0 + 0.05, sign * 0.30, x1 - 0.05, sign * (rows.n_top + 0.2))
         rail_strip(layout, x0, x1, y)
+        layout.rect(MET1, x0, sign * rows.tap_rail - 0.17, x1, sign * rows.tap_rail + 0.17)
     layout.rect(TAP, x0 + 0.2, -0.17, x1 - 0.2, 0.17)
     layout.rect(PSDM, x0 + 0.05, -0.30, x1 - 0.05, 0.30)
     rail_strip(layout, x0, x1, 0.0)
@@ -459,32 +469,39 @@ def build():
     dummy(right_b, rows, lap_u - 2 * COLUMN, "p")
     rails(layout, rows, x_left, x_right)
 
-    # run every tap line on met3 from the top of row A to the bottom edge
+    # run every tap line on met3 from the top of row A down across the banks' places
+    # The far end is labelled, because that is where the banks connect.
     top = rows.rail
-    bottom = -rows.rail - 0.8
+    edge = -rows.rail - 0.8
+    bottom = edge - BANK_SPAN
     for stage, slot in slots.items():
         for kind in ("t", "c"):
             x = slot[kind]
             layout.rect(MET3, x - LINE / 2, bottom, x + LINE / 2, top)
             layout.label(MET3, f"{kind}{stage}", x, bottom + 0.2)
+            layout.tap_lines[f"{kind}{stage}"] = (x, bottom, top)
+
+    # end the lap clocks at the ring's edge, for the counters beside the banks
     for name, (x, y) in outputs.items():
-        layout.rect(MET3, x - LINE / 2, bottom, x + LINE / 2, y)
-        layout.label(MET3, name, x, bottom + 0.2)
+        layout.rect(MET3, x - LINE / 2, edge, x + LINE / 2, y)
+        layout.label(MET3, name, x, edge + 0.2)
 
     # take en on met2 to the left edge
     en_x, en_y = slots[0]["en"]
     layout.rect(MET2, x_left, en_y - TRACK / 2, en_x, en_y + TRACK / 2)
     layout.label(MET2, "en", x_left + 0.2, en_y, half=0.07)
 
-    # join both vdd rails at the right end
+    # join both vdd rails and both tap rails at the right end
     strap = x_right - 0.4
-    layout.rect(MET2, strap - 0.2, -rows.rail - 0.2, strap + 0.2, rows.rail + 0.2)
-    for y in (-rows.rail, rows.rail):
-        layout.rect(VIA1, strap - 0.075, y - 0.075, strap + 0.075, y + 0.075)
+    for x, y_rail in ((strap, rows.rail), (strap - 0.8, rows.tap_rail)):
+        layout.rect(MET2, x - 0.2, -y_rail - 0.2, x + 0.2, y_rail + 0.2)
+        for y in (-y_rail, y_rail):
+            layout.rect(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
     # label the supplies on the rails
     layout.label(MET1, "vss", x_left + 0.3, 0.0)
     layout.label(MET1, "vdd", x_left + 0.3, rows.rail)
+    layout.label(MET1, "vdd_tap", x_left + 0.3, rows.tap_rail)
 
     layout.rect(BOUNDARY, x_left, bottom, x_right, rows.rail + 0.35)
     return layout, rows, (x_right - x_left, rows.rail + 0.35 - bottom)
@@ -515,11 +532,11 @@ def main():
     wire = next(iter(layout.wire_lengths.values()))
     print(f"ring.py: {args.out}, {size[0]:.2f} um by {size[1]:.2f} um, ring wires {wire:.3f} um each")
     if args.png:
-        draw_png(layout.cell, args.png)
+        draw_png(layout.cell, rows, args.png)
     return 0
 
 
-def draw_png(cell, png):
+def draw_png(cell, rows, png):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -529,21 +546,28 @@ def draw_png(cell, png):
     styles = [(NWELL, "#f2e6c9"), (DIFF, "#3a9a3a"), (TAP, "#1f5f1f"), (POLY, "#cc3333"),
               (LI, "#8e5bb5"), (MET1, "#3b6fd4"), (MET2, "#e08a1e"), (MET3, "#14a3a3")]
     (x0, y0), (x1, y1) = cell.bounding_box()
-    figure, (whole, zoom) = plt.subplots(2, 1, figsize=(16, 7.5), dpi=100,
-                                         gridspec_kw={"height_ratios": [1, 3.2]})
-    for axes, right in ((whole, x1), (zoom, x0 + 3 * SLOT)):
+    figure, (whole, zoom) = plt.subplots(2, 1, figsize=(10, 7.6), dpi=80,
+                                         gridspec_kw={"height_ratios": [1.25, 1]})
+    views = ((whole, x1, y0), (zoom, x0 + 3 * SLOT, -rows.rail - 3.0))
+    for axes, right, bottom in views:
         for layer, colour in styles:
             shapes = [p.points for p in cell.polygons if (p.layer, p.datatype) == layer]
             axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
                                                alpha=0.55 if layer[0] >= 67 else 0.8))
         axes.set_xlim(x0, right)
-        axes.set_ylim(y0, y1)
+        axes.set_ylim(bottom, y1)
         axes.set_aspect("equal")
         axes.set_ylabel("um")
-    whole.set_title("tdc_ring from layout/ring.py: row A (top) holds stages 0 to 15 left to right, "
-                    "row B (bottom) stages 16 to 30 right to left", fontsize=10)
+
+    # mark where the four banks are stacked under the ring
+    edge = -rows.rail - 0.8
+    for bank in range(1, 4):
+        whole.axhline(edge - bank * BANK_SPAN / 4, color="#888888", linewidth=0.6, linestyle="--")
+    whole.set_title("tdc_ring from layout/ring.py: the two ring rows at the top, and the 62 tap lines "
+                    f"on met3 running {BANK_SPAN:g} um down across the places of banks 0 to 3",
+                    fontsize=9)
     zoom.set_title("left end: stage 0 (NAND) and stages 1, 2 above, stages 30 and 29 below; "
-                   "tap lines on met3 leave the bottom edge", fontsize=10)
+                   "vdd_tap rails inside the vdd rails", fontsize=9)
     zoom.set_xlabel("um")
     figure.tight_layout()
     figure.savefig(png)
