@@ -8,9 +8,9 @@ import os
 import pathlib
 import pickle
 import re
-import resource
 import subprocess
 import sys
+import time
 
 import numpy
 
@@ -425,31 +425,86 @@ def aperture_deck(header, netlist, lsb_ps):
     return "\n".join(text)
 
 
+class Run:
+    """One ngspice process on a deck in a folder."""
+
+    def __init__(self, deck, folder, name):
+        self.folder = pathlib.Path(folder)
+        self.name = name
+        (self.folder / f"{name}.sp").write_text(deck)
+        self.log = self.folder / f"{name}.log"
+        self.ended = None
+        self.output = open(self.log, "w")
+        try:
+            # line-buffered, so that a line printed early can be read while the run goes on
+            self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=self.folder,
+                                            stdout=self.output, stderr=subprocess.STDOUT)
+        except OSError as error:
+            self.output.close()
+            raise CharacterisationError(f"ngspice can't be started: {error}")
+
+    def running(self):
+        if self.ended is None:
+            pid, status, usage = os.wait4(self.process.pid, os.WNOHANG)
+            if pid:
+                self.reaped(status, usage)
+        return self.ended is None
+
+    def reaped(self, status, usage):
+        # the process is reaped here, for its own rusage, so Popen must not wait for it again
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.ended = usage.ru_utime + usage.ru_stime
+
+    def wait(self):
+        """Its log and CPU seconds, once it has ended; any error that ngspice reports fails."""
+        if self.ended is None:
+            _, status, usage = os.wait4(self.process.pid, 0)
+            self.reaped(status, usage)
+        self.output.close()
+        text = self.log.read_text(errors="replace")
+        if self.process.returncode != 0:
+            raise CharacterisationError(f"ngspice failed on {self.name}.sp with exit code "
+                                        f"{self.process.returncode}, see {self.log}")
+        for pattern in (r"^\s*Error", r"simulation\(s\) aborted", r"Timestep too small", r"singular matrix"):
+            found = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
+            if found:
+                line = text[found.start():text.find("\n", found.start())]
+                raise CharacterisationError(f"ngspice reported {line.strip()!r} in {self.log}")
+        return text, self.ended
+
+    def stop(self):
+        if self.running():
+            self.process.kill()
+            self.wait_quietly()
+
+    def wait_quietly(self):
+        try:
+            self.wait()
+        except CharacterisationError:
+            pass
+
+
 def run_ngspice(deck, folder, name):
     """Run one deck in folder; return its log and CPU seconds."""
-    folder = pathlib.Path(folder)
-    (folder / f"{name}.sp").write_text(deck)
-    log = folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    # run and time it
-    try:
-        with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
-                                    stderr=subprocess.STDOUT)
-    except OSError as error:
-        raise CharacterisationError(f"ngspice can't be started: {error}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    # fail on any error that ngspice reports
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise CharacterisationError(f"ngspice failed on {name}.sp with exit code {result.returncode}, see {log}")
-    for pattern in (r"^\s*Error", r"simulation\(s\) aborted", r"Timestep too small", r"singular matrix"):
-        found = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
+    return Run(deck, folder, name).wait()
+
+
+SIZING = re.compile(r"^char sizing lsb_ps (\S+)", re.M)
+
+
+def sizing_lsb_ps(run, poll_s=1.0):
+    """The LSB that the core run prints after its calibration case, read from its log while it runs."""
+    while True:
+        found = SIZING.search(run.log.read_text(errors="replace"))
         if found:
-            line = text[found.start():text.find("\n", found.start())]
-            raise CharacterisationError(f"ngspice reported {line.strip()!r} in {log}")
-    return text, seconds
+            value = float(found[1])
+            if not 10 < value < 1000:
+                raise CharacterisationError(f"sizing LSB {value} ps")
+            return value
+        if not run.running():
+            run.wait()
+            raise CharacterisationError(f"the core run ended without its sizing LSB, see {run.log}")
+        time.sleep(poll_s)
 
 
 class Waves:
@@ -747,7 +802,21 @@ def characterise(header, netlist, folder, corner, out=None, slopes=True):
     cases = ("cal", "halt", "main", "slope") if slopes else ("cal", "halt", "main")
     for name in cases:
         (folder / f"{name}.raw").unlink(missing_ok=True)
-    log, cpu["core"] = run_ngspice(core_deck(header, netlist, folder, supply, slopes), folder, "core")
+    # The aperture search needs only the LSB, which the core run prints early, so both run side by side.
+    core = Run(core_deck(header, netlist, folder, supply, slopes), folder, "core")
+    try:
+        sizing_ps = sizing_lsb_ps(core)
+        say(f"aperture search beside the core cases, sized from an LSB of {sizing_ps:.2f} ps")
+        aperture = Run(aperture_deck(header, netlist, sizing_ps), folder, "aperture")
+    except CharacterisationError:
+        core.stop()
+        raise
+    try:
+        _, cpu["core"] = core.wait()
+    except CharacterisationError:
+        aperture.stop()
+        raise
+    aperture_log, cpu["aperture"] = aperture.wait()
     for name in cases:
         if not (folder / f"{name}.raw").exists():
             raise CharacterisationError(f"the core run wrote no {name}.raw, see {folder / 'core.log'}")
@@ -763,10 +832,7 @@ def characterise(header, netlist, folder, corner, out=None, slopes=True):
     lsb_ps = float(numpy.mean(list(params["ring_lap"].values()))) * 1e12
     say(f"core cases took {cpu['core']:.1f} CPU s, LSB {lsb_ps:.2f} ps over laps {laps[0]} to {laps[-1]}")
 
-    # search the apertures
-    say("aperture search")
-    log, cpu["aperture"] = run_ngspice(aperture_deck(header, netlist, lsb_ps), folder, "aperture")
-    params.update(measure_apertures(log))
+    params.update(measure_apertures(aperture_log))
     say(f"aperture search took {cpu['aperture']:.1f} CPU s")
 
     # write the file

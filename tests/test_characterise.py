@@ -1,5 +1,6 @@
 """Tests of the block characterisation's measurements."""
 import math
+import os
 import pathlib
 import subprocess
 import sys
@@ -436,3 +437,47 @@ def test_shared_characterisation_without_its_header_fails(tmp_path):
     with pytest.raises(OSError):
         characterise.characterise_shared(tmp_path / "missing.spice", netlist, tmp_path / "a", "tt",
                                          shared=tmp_path / "shared")
+
+
+# Runs side by side
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    tools = tmp_path / "bin"
+    tools.mkdir(exist_ok=True)
+    tool = tools / "ngspice"
+    tool.write_text("#!/bin/sh\n" + script)
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+
+
+def test_sizing_lsb_is_read_while_the_run_goes_on(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'char sizing lsb_ps 73.85'\nsleep 1\necho done\n")
+    run = characterise.Run("* deck\n", tmp_path, "core")
+    assert characterise.sizing_lsb_ps(run, poll_s=0.05) == pytest.approx(73.85)
+    assert run.running()
+    text, seconds = run.wait()
+    assert "done" in text and seconds >= 0
+    assert (tmp_path / "core.sp").read_text() == "* deck\n"
+
+
+@pytest.mark.parametrize("script, message", [
+    ("echo 'no sizing here'\n", "without its sizing LSB"),
+    ("echo 'char sizing lsb_ps 0.0739'\n", "sizing LSB"),
+    ("echo 'char sizing lsb_ps 73.9'\nexit 3\n", None),
+])
+def test_sizing_lsb_fails_on_a_missing_or_garbled_line(tmp_path, monkeypatch, script, message):
+    fake_ngspice(tmp_path, monkeypatch, script)
+    run = characterise.Run("* deck\n", tmp_path, "core")
+    if message:
+        with pytest.raises(CharacterisationError, match=message):
+            characterise.sizing_lsb_ps(run, poll_s=0.05)
+    else:
+        characterise.sizing_lsb_ps(run, poll_s=0.05)
+        with pytest.raises(CharacterisationError, match="exit code 3"):
+            run.wait()
+
+
+def test_run_that_reports_an_error_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Error: unknown subckt'\n")
+    with pytest.raises(CharacterisationError, match="unknown subckt"):
+        characterise.run_ngspice("* deck\n", tmp_path, "aperture")
