@@ -5,17 +5,17 @@ Merge of a close stop and rearm after the hold-off
 .include $ROOT/spice/tdc_core.spice
 .include $ROOT/benches/core_bank0.spice
 .csparam supply = {vdd}
-.param tfirst=20n
+.param tfirst=16n
 
 * supply through 1 ohm
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 1
 
 * pads through 50 ohm with 100 ps edges
-vstart start_src 0 pwl(0 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0)
+vstart start_src 0 pwl(0 0 6n 0 6.1n {vdd} 26n {vdd} 26.1n 0)
 vstop stop_src 0 pwl(0 0 {tfirst} 0 {tfirst+0.1n} {vdd} {tfirst+1n} {vdd} {tfirst+1.1n} 0
 + {tfirst+2n} 0 {tfirst+2.1n} {vdd} {tfirst+3n} {vdd} {tfirst+3.1n} 0
-+ 48n 0 48.1n {vdd} 49n {vdd} 49.1n 0)
++ 44n 0 44.1n {vdd} 45n {vdd} 45.1n 0)
 vclk clk_src 0 0
 rstart start_src start 50
 rstop stop_src stop 50
@@ -44,7 +44,7 @@ xdut start stop clk_ref cal_i en_i clear_i halt_i clk_o start_o busy_o s_o0 s_o1
 + v(b0_31) v(b0_32) v(b0_33) v(b0_34) v(b0_35) v(b0_36) v(b0_37) v(b0_38) v(b0_39) v(b0_40)
 + v(b0_41) v(b0_42) v(b0_43) v(b0_44) v(b0_45) v(b0_46) v(b0_47) v(b0_48) v(b0_49) v(b0_50)
 + v(b0_51) v(b0_52)
-.tran 10p 60n 0 50p
+.tran 10p 48n 0 50p
 
 .control
 set num_threads=1
@@ -70,12 +70,12 @@ while placement lt 2
   meas tran ts0 when v(s_o0)=$&vhalf rise=1
   meas tran thf when v(xdut.xengine.xsteer.hf)=$&vhalf fall=1
   let ta = ts0 + 1n
-  let tb = 47.5n
+  let tb = 43.5n
   meas tran s1_early max v(s_o1) from=$&ta to=$&tb
   meas tran s0_low min v(s_o0) from=$&ta to=$&tb
-  meas tran s2_max max v(s_o2) from=0 to=60n
-  meas tran s3_max max v(s_o3) from=0 to=60n
-  meas tran s1_end find v(s_o1) at=60n
+  meas tran s2_max max v(s_o2) from=0 to=48n
+  meas tran s3_max max v(s_o3) from=0 to=48n
+  meas tran s1_end find v(s_o1) at=48n
 
   * bank 0 holds its first capture
   let changed = 0
