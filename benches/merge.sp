@@ -54,7 +54,7 @@ let placement = 0
 while placement lt 2
   if placement eq 1
     * place the first stop 5 ps after a tick of lapb at the steering
-    meas tran tick when v(xdut.xengine.lapb)=$&vhalf rise=3
+    meas tran tick when v(xdut.xengine.lapb)=$&vhalf rise=2
     meas tran tpad when v(stop_src)=$&vhalf rise=1
     meas tran tsteer when v(xdut.xengine.xsteer.stopc)=$&vhalf rise=1
     let tnext = tick - (tsteer - tpad) + 5p - 0.05n
