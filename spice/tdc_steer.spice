@@ -13,8 +13,9 @@ xrun run runqn vdd vss steer_invx4
 xbusy vdd go clear busyq busyn vdd vss steer_dff
 xbusyo busy busyn vdd vss steer_inv
 
-* Delay the stop by ten ring stages, longer than the start takes to arm the
-* strobe latches, so that a stop just after the start is still accepted.
+* Delay the stop by ten ring stages, so that a stop just after the start still finds
+* the strobe latches armed. The stages are the ring's, so the delay keeps its length
+* in codes over the corners.
 xdelay1 stop sd1 vdd vss steer_delay
 xdelay2 sd1 sd2 vdd vss steer_delay
 xdelay3 sd2 sd3 vdd vss steer_delay
@@ -28,8 +29,19 @@ xdelay10 sd9 sd10 vdd vss steer_delay
 xstopd stopd sd10 vdd vss steer_inv
 xstopc stopc stopd vdd vss steer_invx2
 
-* accept while running and out of hold-off
-xreadyn readyn runq hfn vdd vss steer_nand2
+* Arm the strobe latches three ring stages after the start latch sets, seven fewer
+* than the stop delay. The acceptance threshold then lies between 0.5 ns before and
+* 0.2 ns after the start, so a stop that reached its pin before the start is ignored
+* and starts no hold-off. Only the first arming is delayed, since armed stays high
+* through a hold-off, and the NOR disarms at once when the start latch clears.
+xarm1 runq arm1 vdd vss steer_delay
+xarm2 arm1 arm2 vdd vss steer_delay
+xarm3 arm2 arm3 vdd vss steer_delay
+xdisarm disarm runq vdd vss steer_inv
+xarmed armed disarm arm3 vdd vss steer_nor2
+
+* accept while armed and out of hold-off
+xreadyn readyn armed hfn vdd vss steer_nand2
 xready ready readyn vdd vss steer_inv
 
 * strobe latches decide alone; the token is the first latch still clear
@@ -115,12 +127,14 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x for equal edges
 .ends steer_invx2
 
-* Ring-like delay stage: the ring's inverter and node load, so the delay keeps its
-* length in codes over the corners
+* Ring-like delay stage: ring_inv of tdc_ring, and on its output the load of a ring node
+* besides the next stage (a tap buffer's input and the extracted wire). Change it with the ring.
 .subckt steer_delay a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the ring inverter
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the ring inverter
-cw y vss 6f
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as ring_inv
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as ring_inv
+xtn x y vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ as the tap buffer's input device
+xtp x y vdd vdd sky130_fd_pr__pfet_01v8 w=1.92 l=0.15 ad=0.5568 as=0.5568 pd=4.42 ps=4.42 $ as the tap buffer's input device
+cw y vss 2.7f $ the extracted ring's mean wire load on n2 to n29
 .ends steer_delay
 
 .subckt steer_invx4 y a vdd vss
