@@ -210,7 +210,7 @@ while (level gt vhalf) * (widen lt 1)
   echo "early search$&searches latch $&level"
   let searches = searches + 1
 end
-while step lt 5
+while step lt 4
   let middle = (low + high) / 2
   let stop_pad = start_pad + middle
   let offset = start_at + middle

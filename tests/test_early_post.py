@@ -182,8 +182,9 @@ def test_command_prints_figures_and_fails_on_bad_input(tmp_path):
     good = tmp_path / "good.log"
     good.write_text(run_text())
     done = subprocess.run([sys.executable, script, str(good)], capture_output=True, text=True, check=True)
-    assert "prestart_ok = 1" in done.stdout.splitlines()
-    assert any(line.startswith("offset_residual_lsb = ") for line in done.stdout.splitlines())
+    lines = done.stdout.splitlines()
+    assert {"lsb_ps = 100.0000", "offset_codes = 12.3750", "threshold_ns = -0.1062", "accepted = 1"} <= set(lines)
+    assert any(line.startswith("prestart_ok = ") for line in lines)
     bad = tmp_path / "bad.log"
     bad.write_text(run_text(drop="word offset0 5 "))
     for path in (bad, tmp_path / "missing.log"):
