@@ -6,9 +6,9 @@ LOGIC_DEFAULT_GOAL := $(.DEFAULT_GOAL)
 IVERILOG ?= iverilog
 VVP      ?= vvp
 
-# The early bench measures 11.6 to 12.5 codes over the corners, so 12 keeps every
-# corner within one code after rounding down.
-TDC_N_OFFSET ?= 12
+# The early bench decodes a path offset of 10.78 to 11.34 codes from bank 0 over the
+# four corners (extracted ring), so 11 leaves every corner within 0.34 LSB.
+TDC_N_OFFSET ?= 11
 TDC_TICK_A   ?= 45
 TDC_TICK_B   ?= 15
 TDC_SETTLE   ?= 24
