@@ -177,6 +177,14 @@ def test_run_with_direct_arming_at_tt():
     assert -0.6 < figures["threshold_ns"] < -0.45
 
 
+def test_run_with_delayed_arming_at_tt():
+    figures = early_post.judge((CASES / "delayed_arming_tt.log").read_text(), {**DEFINES, "TDC_N_OFFSET": 11})
+    assert figures["offset_codes"] == pytest.approx(10.98, abs=0.01)
+    assert (figures["lead_accepted"], figures["lead_holdoff"], figures["prestart_ok"]) == (0, 0, 1)
+    assert figures["prestart_db"] == 39
+    assert -0.15 < figures["threshold_ns"] < -0.1
+
+
 def test_command_prints_figures_and_fails_on_bad_input(tmp_path):
     script = str(ROOT / "benches" / "early_post.py")
     good = tmp_path / "good.log"
