@@ -356,3 +356,28 @@ plan's 1 % per 10 mV (0.84 % at tt), and a unit aperture of about 1 ps for a fal
 for a rising one (52 and 45 ps at tt). The ripple row is stated at tt and the DNL row under mismatch at
 tt, so no row judges either at ss_cold, and the design is left as it is. The model carries both, so the
 model bench's ripple figures and INL show their effect at ss_cold.
+
+A stop ahead of the start swallowed the nearest echo
+----------------------------------------------------
+
+The ten-stage stop delay, longer than the start-to-armed time, let a stop that led the start reach an
+armed steering. The early bench, rewritten to decode bank 0's captures, found the acceptance threshold
+at -0.506, -0.719, -0.831 and -0.380 ns at tt, ss_hot, ss_cold and ff_cold on the circuit before the
+fix. A stop 0.5 ns ahead of the start was captured at tt, ss_hot and ss_cold (DB -6, -4 and -4) and
+started a hold-off, so a real echo in the next 92 to 124 codes would have been merged into it and lost.
+The strobe latches are now armed through three stop-delay stages after the start latch (``armed`` in
+``tdc_steer``), and only the first arming after a start is delayed. The thresholds are now -0.128,
+-0.128, -0.172 and -0.084 ns, and a stop 0.5 ns ahead is ignored at every corner while one 0.2 ns
+after the start is accepted (rows ``prestart_ignored``, ``acceptance_threshold``, ``early_stop``).
+
+Stop delay slower than the ring
+-------------------------------
+
+The stop delay's stages kept the ring inverter's old sizes (0.42 and 1.0 um, 6 fF) when the ring was
+widened. A chain of stages in a scratch deck gave 82.4, 130.6 and 62.1 ps a stage at tt, ss_cold and
+ff_cold against the ring's 75.6, 110.5 and 56.5 ps, 18 % long at ss_cold, so the path offset in codes
+moved with the corner. The stages now carry the ring inverter's sizes, a dummy tap-buffer input and the
+extracted ring's 2.7 fF of wire on each node, and give 73.0, 107.8 and 54.0 ps, within 3 % of the ring.
+The path offset measured from bank 0's decoded capture (four stops a quarter code apart) is now 10.78
+to 11.34 codes over the corners, so N_OFFSET is 11. The leaf-clock method that it replaces read 0.6 to
+0.8 code less, because the units decide tens of ps after their clock rises.
