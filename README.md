@@ -31,8 +31,8 @@ size beside the device.
 | tdc_lapcnt | spice/tdc_lapcnt.spice | two 11-bit ripple counters clocked by lapa and lapb |
 | tdc_rx | spice/tdc_rx.spice | Schmitt trigger and output inverter |
 | tdc_gate | spice/tdc_gate.spice | edge-armed select of the pin or the calibration clock |
-| tdc_steer | spice/tdc_steer.spice | start latch, busy latch, stop delay, strobe flip-flops that decide alone, token, hold-off of four half-lap ticks |
-| tdc_core | spice/tdc_core.spice | the analog top (tdc_engine plus four banks), estimated wire loads and 20 pF of MIM decoupling |
+| tdc_steer | spice/tdc_steer.spice | start latch, busy latch, stop delay of ten ring-like stages, arming delay of three such stages, strobe flip-flops that decide alone, token, hold-off of four half-lap ticks, ring-stop lag after halt, the fourth strobe or the calibration strobe |
+| tdc_core | spice/tdc_core.spice | the analog top (tdc_engine plus four banks), estimated loads of the short local wires and 20 pF of MIM decoupling; the lap counters are cleared while busy is low |
 | tdc_ctrl | rtl/tdc_ctrl.sv | calibration sequence, halt, decode, range test, four 20-bit dividers |
 
 The co-simulated benches (benches/convert.sp, benches/ripple.sp) are written by scripts/gen_benches.py,
@@ -55,14 +55,19 @@ the first lap's own delays D, and a slope S of each stage against the supply, so
 model as it moves the ring. A unit reads its tap as past transition i once T(i) plus the tap buffer's
 delay less the unit's aperture lies before its clock, and decides at random within the resolution of
 that edge. Each lap-counter bit shows the count of the ticks whose ripple to that bit has finished, so a
-copy read mid-ripple is as wrong as the transistors'. The start and stop paths, the acceptance instant
-of the strobe latches, the hold-off of four half-lap ticks, busy, halt and clear each have their delay.
+copy read mid-ripple is as wrong as the transistors'. A stopped ring leaves its count frozen, as the
+counters are cleared only while busy is low. The start and stop paths, the arming and the acceptance
+instant of the strobe latches, the hold-off of four half-lap ticks, busy and clear each have their delay,
+and halt has two: it closes acceptance first and stops the ring later.
 
 benches/characterise.py makes the parameter file at a corner from block simulations of the extracted
 ring with its real loads: tdc_engine with bank 0 on transistors and the other banks as their line
 loads, the 1 ohm feed and the core's decoupling, under the convert bench's options, plus a strobe-time
 search of every unit behind its tap buffer (doc/failures.rst has why the deck carries XSPICE bridges).
-It takes about 6 to 10 CPU minutes a corner. The steady stage delays are the mean of eight laps, because
+It takes about 6 to 10 CPU minutes a corner, and the strobe-time search runs beside the core cases once
+the core run has printed the LSB that sizes it. The convert and model benches at one corner simulate the
+same header and cells, so the first of them to get there characterises and the other waits and takes its
+parameters (build/characterise/, keyed by a digest of every file that the characterisation reads). The steady stage delays are the mean of eight laps, because
 ngspice's lap moves by a few ps from lap to lap. model/params/ holds one file for each corner, made by
 `make characterise` and used by `make convert`; the benches never read them, since each bench
 characterises afresh at its own corner.
@@ -133,8 +138,8 @@ corner, with a 5 % derate, early and late: ss at 1.60 V and 100 C (the flow's sl
 -40 C, where the longest paths are slower, and ff at 1.95 V and -40 C (the flow's fast corner).
 flow/tdc_ctrl.sdc times clk_ref at 100 ns, the faster use (10 MHz in the benches, 1 MHz in the
 product), and gives the reason for every exception beside it. The logic is synthesised with the
-product's T_REF_PS = 1000000 and with N_OFFSET = 12, TICK_A = 45, TICK_B = 15 and SETTLE = 24 (mk/logic.mk).
-One `signoff sim signoff/tdc.toml flow --corner tt` on 4 threads gave:
+product's T_REF_PS = 1000000 and with N_OFFSET = 11, TICK_A = 45, TICK_B = 15 and SETTLE = 24 (mk/logic.mk).
+One `signoff sim signoff/tdc.toml flow --corner tt` on 4 threads, made when N_OFFSET was 12, gave:
 
 | Figure | Limit | Value | Where |
 |---|---|---|---|
@@ -189,8 +194,7 @@ beside it. Name the run for the plots' titles with RUN:
 
     make plot RUN="CI run at <commit>"
 
-The model bench is not built yet, so draw the other plots alone with
-`PLOTS="lsb_power interval_errors dnl"`. The target fails and draws nothing when a row, a corner or a
+The target fails and draws nothing when a row, a corner or a
 file that a plot needs is missing or unreadable. The committed doc/lsb_power.png and
 doc/interval_errors.png are drawn from the figures of the results table above, typed into
 tests/cases/plots/ci_b6ff0b4/values.csv:
