@@ -118,10 +118,14 @@ xgs start_rx clk_rx cal en_start go vdd vss tdc_gate
 xgp stop_rx clk_rx cal en_stop stopg vdd vss tdc_gate
 xsteer go stopg lapa lapb clear halt cal busy run s0 s1 s2 s3 vdd vss tdc_steer
 
-* ring enable and counter clear
+* ring enable
 xen1 en_n run vdd vss core_inv
 xen2 en en_n vdd vss core_invx4
-xclr clr run vdd vss core_invx4
+
+* Clear the lap counters while busy is low, from the logic's clear to the start,
+* and never with the ring enable, so that a stopped ring keeps a frozen count
+* until the banks are read.
+xclr clr busy vdd vss core_invx4
 
 * ring and lap counters
 xring en

@@ -2,12 +2,27 @@
 .subckt tdc_steer go stop lapa lapb clear halt cal busy run s0 s1 s2 s3 vdd vss
 xclearn clearn clear vdd vss steer_inv
 
-* start latch, cleared by clear, halt, the fourth strobe or the calibration strobe
+* start latch, cleared at once by clear, and by halt, the fourth strobe or the
+* calibration strobe only after the ring-stop lag
 xstart vdd go rstart runq runqn vdd vss steer_dff
-xkeep keep clear halt vdd vss steer_nor2
+xhaltn haltn halt vdd vss steer_inv
 xcals calsn cal sl0 vdd vss steer_nand2
-xrstart rstart keep sl3n calsn vdd vss steer_nand3
+xhalting halting haltn sl3n calsn vdd vss steer_nand3
+xrstart rstart clearn lagn vdd vss steer_nand2
 xrun run runqn vdd vss steer_invx4
+
+* The lag is longer than a stop accepted at the last instant takes from its latch
+* clock to close its bank's units and lap latches, so that the ring and the counters
+* run on through every capture. Halt closes acceptance at the ready gate first.
+xlag1 halting lag1 vdd vss steer_lag
+xlag2 lag1 lag2 vdd vss steer_lag
+xlag3 lag2 lag3 vdd vss steer_lag
+xlag4 lag3 lag4 vdd vss steer_lag
+xlag5 lag4 lag5 vdd vss steer_lag
+xlag6 lag5 lag6 vdd vss steer_lag
+xlag7 lag6 lag7 vdd vss steer_lag
+xlag8 lag7 lag8 vdd vss steer_lag
+xlag9 lag8 lagn vdd vss steer_lag
 
 * busy latch, set with the start latch and cleared only by clear
 xbusy vdd go clear busyq busyn vdd vss steer_dff
@@ -28,8 +43,8 @@ xdelay10 sd9 sd10 vdd vss steer_delay
 xstopd stopd sd10 vdd vss steer_inv
 xstopc stopc stopd vdd vss steer_invx2
 
-* accept while running and out of hold-off
-xreadyn readyn runq hfn vdd vss steer_nand2
+* accept while running, out of hold-off and before the halt
+xreadyn readyn runq hfn haltn vdd vss steer_nand3
 xready ready readyn vdd vss steer_inv
 
 * strobe latches decide alone; the token is the first latch still clear
@@ -122,6 +137,14 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the ring inverter
 cw y vss 6f
 .ends steer_delay
+
+* Ring-stop lag stage: a small inverter into a fixed load, so that the lag
+* scales with the strobe tree over the corners
+.subckt steer_lag a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for equal edges
+cw y vss 8f $ node load, about 140 ps a stage at tt
+.ends steer_lag
 
 .subckt steer_invx4 y a vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives a bank strobe tree or the ring enable
