@@ -112,10 +112,13 @@ def judge(run, defines):
             continue
         try:
             code = bank_word.decode(halted, **ticks)["code"]
+            free_code = bank_word.decode(free, **ticks)["code"]
         except bank_word.WordError as error:
             raise RunError(f"step {step}: {error}") from None
         if code < run["ring_stop"][step]:
-            failing.append((step, lead_ps, code, run["ring_stop"][step]))
+            bits = [bit for bit, (one, other) in enumerate(zip(halted, free)) if one != other]
+            failing.append({"step": step, "lead_ps": lead_ps, "code": code, "free_code": free_code,
+                            "stop_code": run["ring_stop"][step], "bits": bits})
 
     latest = max(accepted)
     return {"steps": len(sweep), "accepted": len(accepted), "failing": failing,
@@ -131,9 +134,10 @@ def main(argv):
     except (OSError, RunError, ModelError) as error:
         print(f"halt_post: {error}", file=sys.stderr)
         return 1
-    for step, lead_ps, code, stop_code in result["failing"]:
-        print(f"step {step}, {lead_ps:.1f} ps ahead of the halt: word differs from the free-running one "
-              f"and decodes to code {code}, below the ring-stop code {stop_code}")
+    for fail in result["failing"]:
+        print(f"step {fail['step']}, {fail['lead_ps']:.1f} ps ahead of the halt: bits {fail['bits']} differ from "
+              f"the free-running word (code {fail['free_code']}), and it decodes to code {fail['code']}, "
+              f"below the ring-stop code {fail['stop_code']}")
     print(f"steps = {result['steps']}")
     print(f"accepted_steps = {result['accepted']}")
     print(f"failing_steps = {len(result['failing'])}")

@@ -143,7 +143,7 @@ alter vensp pulse = [ 0 $&supply 0.5n 0.1n 0.1n 1u 2u ]
 alter vhalt pulse = [ 0 $&supply $&thalt 0.1n 0.1n 1u 2u ]
 alter vstop pulse = [ 0 $&supply $&thalt 0.1n 0.1n 0.9n 1u ]
 delete all
-stop when v(xdut.xengine.en) < $&vhalf
+stop when time > $&thalt when v(xdut.xengine.en) < $&vhalf
 tran 10p $&run_end 0 50p
 meas tran t_stop when v(xdut.xengine.en)=$&vhalf fall=1
 meas tran t_halt when v(halt_i)=$&vhalf rise=1

@@ -36,8 +36,10 @@ def test_frozen_captures_at_or_after_the_ring_stop_pass():
 def test_captures_below_the_ring_stop_fail():
     # Step 0 lost its lap count (code 27) and step -1 reads one code short (153).
     result = judge("phantom.log")
-    assert [(step, code) for step, _, code, _ in result["failing"]] == [(-1, 153), (0, 27)]
-    assert all(stop_code == 154 for *_, stop_code in result["failing"])
+    assert [(fail["step"], fail["code"]) for fail in result["failing"]] == [(-1, 153), (0, 27)]
+    assert all(fail["stop_code"] == 154 and fail["free_code"] == 151 for fail in result["failing"])
+    assert result["failing"][0]["bits"] == [27, 28]
+    assert result["failing"][1]["bits"] == [32]
     assert result["ok"] == 0
 
 
