@@ -97,7 +97,7 @@ def judge(run, defines):
              "tick_b": defines["TDC_TICK_B"], "settle": defines["TDC_SETTLE"]}
 
     # Compare each accepted capture with its free-running reference
-    failing, accepted = [], []
+    failing, accepted, shifts = [], [], []
     for step in sweep:
         lead_ps, taken = run["steps"][step]
         if not taken:
@@ -108,14 +108,13 @@ def judge(run, defines):
             raise RunError(f"accepted step {step} has no word, ring-stop code or margin")
         if run["reference"].get(step) != 1 or free is None:
             raise RunError(f"step {step} has no accepted free-running reference")
-        if halted == free:
-            continue
         try:
             code = bank_word.decode(halted, **ticks)["code"]
             free_code = bank_word.decode(free, **ticks)["code"]
         except bank_word.WordError as error:
             raise RunError(f"step {step}: {error}") from None
-        if code < run["ring_stop"][step]:
+        shifts.append(code - free_code)
+        if halted != free and code < run["ring_stop"][step]:
             bits = [bit for bit, (one, other) in enumerate(zip(halted, free)) if one != other]
             failing.append({"step": step, "lead_ps": lead_ps, "code": code, "free_code": free_code,
                             "stop_code": run["ring_stop"][step], "bits": bits})
@@ -123,7 +122,7 @@ def judge(run, defines):
     latest = max(accepted)
     return {"steps": len(sweep), "accepted": len(accepted), "failing": failing,
             "last_lead_ps": run["steps"][latest][0], "last_margin_ps": run["margin"][latest],
-            "ok": int(not failing)}
+            "least_shift": min(shifts), "ok": int(not failing)}
 
 
 def main(argv):
@@ -143,6 +142,7 @@ def main(argv):
     print(f"failing_steps = {len(result['failing'])}")
     print(f"last_lead_ps = {result['last_lead_ps']:.1f}")
     print(f"last_margin_ps = {result['last_margin_ps']:.1f}")
+    print(f"least_code_shift = {result['least_shift']}")
     print(f"capture_ok = {result['ok']}")
     return 0
 

@@ -21,6 +21,7 @@ def judge(name):
 def test_captures_equal_to_the_free_running_ones_pass():
     result = judge("good.log")
     assert (result["steps"], result["accepted"], result["failing"]) == (21, 11, [])
+    assert result["least_shift"] == 0
     assert result["last_lead_ps"] == pytest.approx(900.0)
     assert result["last_margin_ps"] == pytest.approx(600.0)
     assert result["ok"] == 1
@@ -30,6 +31,7 @@ def test_frozen_captures_at_or_after_the_ring_stop_pass():
     # Step 0 reads the stopped ring at code 155 and step -1 at code 154, the ring-stop code.
     result = judge("frozen.log")
     assert result["failing"] == []
+    assert result["least_shift"] == 0
     assert result["ok"] == 1
 
 
@@ -40,6 +42,7 @@ def test_captures_below_the_ring_stop_fail():
     assert all(fail["stop_code"] == 154 and fail["free_code"] == 151 for fail in result["failing"])
     assert result["failing"][0]["bits"] == [27, 28]
     assert result["failing"][1]["bits"] == [32]
+    assert result["least_shift"] == 27 - 151
     assert result["ok"] == 0
 
 
@@ -64,6 +67,7 @@ def test_command_prints_figures_and_fails_on_bad_input(tmp_path):
     assert "capture_ok = 0" in good.stdout
     assert "failing_steps = 2" in good.stdout
     assert "last_lead_ps = 900.0" in good.stdout
+    assert "least_code_shift = -124" in good.stdout
     for bad in (CASES / "not_bracketed.log", tmp_path / "absent.log"):
         result = subprocess.run([sys.executable, script, str(bad)], capture_output=True, text=True)
         assert result.returncode != 0
