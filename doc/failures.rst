@@ -381,3 +381,43 @@ extracted ring's 2.7 fF of wire on each node, and give 73.0, 107.8 and 54.0 ps, 
 The path offset measured from bank 0's decoded capture (four stops a quarter code apart) is now 10.78
 to 11.34 codes over the corners, so N_OFFSET is 11. The leaf-clock method that it replaces read 0.6 to
 0.8 code less, because the units decide tens of ps after their clock rises.
+
+Phantom hit at the range timeout
+--------------------------------
+
+Halt cleared the start latch directly, and the fall of run both stopped the ring and cleared the lap
+counters, while a stop accepted just before the halt closed its bank's lap latches about ten gates after
+its strobe-latch clock. The ``halt`` bench on the circuit of that time (core_bank0 at tt, extracted
+ring) accepted 11 of its 21 steps, and every accepted capture decoded to about code 41 against a
+ring-stop code of 140, a short interval that the logic would have returned valid. Halt now takes ready
+low at the strobe latches first (393 ps after the halt pin at tt), and halt, the fourth strobe and the
+calibration strobe clear the start latch through a lag of nine stages (``steer_lag``), so the ring stops
+1.62 ns after the halt pin at tt. The counters are held clear while busy is low and are never cleared by
+the ring enable, so a stopped ring keeps a frozen count. The ``ring_stop`` bench finds 380 to 862 ps
+from the last leaf clock of the capturing bank to the ring stop over the four corners (row
+``ring_stop_margin``, at least 150 ps).
+
+Late reads at the halt edge
+---------------------------
+
+With the fix, no stop stepped across the halt edge reads short of its free-running capture by more than
+one code, but the last accepted stop reads late: +2 codes at tt and +3 at ss_cold with the halt 7 ns after
+the start, and +1 at ss_hot and ff_cold with the halt 11 ns after it (ff_cold from 28 of its runs before
+the 30-minute time-out). The strobe latch of that stop is clocked while the halt takes its data input
+low, and it resolves up to about 150 ps late at ss_hot, so its bank captures a later ring phase. Two runs
+of the same stop also differ by one code now and then where a unit sits on its decision (a 1 ps change
+of the strobe), so the ``halt_capture`` row allows one code either way and counts the rest as failures.
+The row is missed and pending. A fix must close acceptance ahead of the strobe latches, so that no latch
+decides on a falling data input. The bench takes 15 to 17 CPU minutes at tt and the ss corners and over
+30 at ff_cold, because each of its about 33 runs solves the operating point of the whole core_bank0
+again, so CI runs it at tt and ss_cold alone.
+
+DNL with the tap lines drawn
+----------------------------
+
+With the tap lines drawn into the ring's layout, each t line carries 6.55 to 6.81 fF and each c line
+6.75 to 6.89 fF, against the 10.7 fF of the estimate, but 1.8 fF of that couples a t line to its own c
+line, which switches the other way, and about 1.5 fF to a neighbouring tap's line. The ring without
+mismatch gave a DNL of 0.25 LSB against 0.14 before, with the rise-fall decision skew grown to about
+10.5 ps, and 10 mismatch samples at tt gave 0.33 to 0.66 LSB (``signoff sim signoff/tdc.toml dnl
+--samples 10``). The row stays missed and pending.
