@@ -41,9 +41,11 @@ CLEAR_END_NS = 0.5
 ENABLE_NS = 1
 START_NS = 2
 CLOCK_PERIOD_NS = 2.4
-CLEAR_AFTER_STROBE_NS = 4
-HALT_AFTER_NS = 1.5
-CASE_TAIL_NS = 1.5
+# The ring stops up to 2.6 ns after the halt or the calibration strobe (ss_cold), through the
+# ring-stop lag, and the strobe latches arm up to 1.4 ns after the start.
+CLEAR_AFTER_STROBE_NS = 6
+HALT_AFTER_NS = 3
+CASE_TAIL_NS = 3.5
 NEVER_NS = 1000
 
 # Sizes of the runs, in codes of the LSB that the calibration case measures

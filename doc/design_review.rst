@@ -227,3 +227,75 @@ cases that held.
        edges, so the unit was changed instead (low-Vt pairs, wider bleeds), and the bins now alternate by
        0.04 to 0.11 LSB over 30 samples on the schematic ring and 0.04 to 0.13 on the extracted ring.
      - ``dnl`` at tt with 30 samples; the row is missed and pending (doc/failures.rst, DNL attempts).
+
+Review of the landed macro
+--------------------------
+
+The landed macro was run again from a clean clone, tried on whole-macro cases outside its benches and
+read block by block. R22 and R27 were run on transistors, the others come from reading. No limit was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R22
+     - critical
+     - At the range timeout, halt cleared the start latch and the fall of run both stopped the ring and
+       cleared the lap counters, while a stop accepted just before closed its lap latches about ten gates
+       after its strobe-latch clock. Such a stop came back as a short interval with valid high, a phantom
+       object.
+     - Halt takes ready low at the strobe latches first. Halt, the fourth strobe and the calibration
+       strobe clear the start latch only through a lag of nine stages, and the lap counters are held
+       clear while busy is low, never by the ring enable, so a stopped ring keeps a frozen count.
+     - ``halt`` bench, row ``halt_capture`` at tt and ss_cold: a stop stepped across the halt edge in 5 ps
+       steps, each capture against a free-running run. Before the fix every accepted capture read about
+       100 codes short. Now none reads short by more than one code, but the last accepted stop reads 2
+       codes late at tt and 3 at ss_cold, so the row is missed and pending (doc/failures.rst).
+       ``ring_stop`` bench, row ``ring_stop_margin`` at every corner: last leaf clock of the capturing bank
+       to the ring stop at bank 3's strobe, the calibration strobe and the halt.
+   * - R23
+     - major
+     - The ripple row judged only the valid hits, so a burst that lost a hit under ripple still passed.
+     - A row of the design's own on the hit count.
+     - Row ``ripple_hits``: ripple.hits equal to 4 at tt.
+   * - R24
+     - minor
+     - The early bench took the rise of the leaf clock as the instant of capture, but the units decide
+       tens of ps later, so the path offset and N_OFFSET could be off by about 0.6 code. The stop delay's
+       stages kept the ring inverter's old sizes and ran 18 % slow at ss_cold.
+     - The stop-delay stages carry the ring inverter's sizes and a ring node's load, and the path offset
+       is taken from bank 0's decoded capture over four stops a quarter code apart. N_OFFSET is 11.
+     - ``early`` bench at every corner, row ``path_offset``. Before the change the decoded offset read
+       0.6 to 0.8 code more than the leaf-clock method.
+   * - R25
+     - major
+     - The same commit's CI took 36 minutes on one host and 68 on another, against a 120-minute limit.
+     - The longest runs start first as far as the rows' order allows, the convert and model benches share
+       one characterisation a corner, which runs its two decks side by side, and the edges and merge
+       benches end their runs once decided.
+     - CI's printed wall and CPU totals (README run table).
+   * - R26
+     - major
+     - DNL and power traded against each other with no margin, with the tap lines still estimated.
+     - The tap lines are drawn 45 um down across the banks' places in the ring's layout, and the
+       estimated line loads are gone. The tap buffers and lap drivers take their own supply pin,
+       vdd_tap, so the lsb bench reads the current of each part from its own source.
+     - ``lsb`` at every corner (current of the ring stages, the tap buffers with their lines, the
+       counters, the steering with the receivers and the bank loads), ``power`` and ``dnl`` with the
+       lines drawn (README results table).
+   * - R27
+     - major
+     - A stop inside the pre-start window was captured in bank 0 as invalid, but it also started a
+       hold-off, so a real echo in the next 92 to 124 codes was merged into it and lost.
+     - The strobe latches are armed through three stop-delay stages after the start latch, so the
+       acceptance threshold lies between 0.5 ns before and 0.2 ns after the start. Only the first arming
+       is delayed.
+     - ``early`` bench at every corner: rows ``prestart_ignored`` (a stop 0.5 ns ahead of the start
+       followed by one 3 ns after it), ``acceptance_threshold`` and ``early_stop``. Before the change the
+       stop 0.5 ns ahead was captured at tt, ss_hot and ss_cold.
