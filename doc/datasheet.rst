@@ -72,7 +72,7 @@ Pins
      - status bits of the last burst and calibration (see Status bits)
 
 The logic takes its constants as parameters of ``tdc_ctrl``. You must set T_REF_PS to your ``clk_ref``
-period and N_OFFSET to 12, because the RTL defaults to 0 for N_OFFSET.
+period and N_OFFSET to 11, because the RTL defaults to 0 for N_OFFSET.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,7 @@ period and N_OFFSET to 12, because the RTL defaults to 0 for N_OFFSET.
      - 1000000 (1 MHz), 100000 in the benches (10 MHz)
      - ``clk_ref`` period in ps, below 1048576
    * - N_OFFSET
-     - 12
+     - 11
      - designed path offset in codes, subtracted from DB and DC
    * - TICK_A, TICK_B
      - 45, 15
@@ -118,8 +118,12 @@ on a rising edge that follows a low seen while it was armed, so a stop pin that 
 hold-off ends gives no edge.
 
 The burst ends at the fourth accepted stop, whose strobe stops the ring. A fifth stop is ignored.
-Otherwise the burst ends at the range timeout, where the logic raises halt, which closes the stop path
-and stops the ring. The banks that did capture keep their counts.
+Otherwise the burst ends at the range timeout, where the logic raises halt. Halt first closes the
+acceptance of the strobe latches and stops the ring about 1.2 ns later (1.62 ns after the halt pin at
+tt), after the bank of a stop accepted at the last instant has closed. The fourth strobe stops the ring
+through the same lag. The lap counters are cleared only while busy is low, so a stopped ring keeps a
+frozen count, and a bank that captures it decodes to at least the time of the halt, which is past the
+range and returned invalid. The banks that did capture keep their counts.
 
 Decode and results
 ~~~~~~~~~~~~~~~~~~
@@ -162,12 +166,13 @@ Status bits
 Stop before the start
 ~~~~~~~~~~~~~~~~~~~~~
 
-The stop delay lets a stop that follows the start closely still be accepted, and it opens a short window
-in which a stop that leads the start is captured as well. Such a hit decodes below zero and is returned
-invalid with status bit 4, and its hold-off still follows. On the extracted ring (the ``early`` bench in
-the CI run at b6ff0b4) a stop 0.5 ns ahead of the start is ignored at ff_cold and captured at code 5 at
-tt, 7 at ss_hot and 8 at ss_cold, all below N_OFFSET, so it never returns a valid result. The far edge
-of the window has not been measured.
+The strobe latches are armed three stop-delay stages after the start latch sets, so that a stop is
+accepted only from an acceptance threshold close to the start. A stop that reached its pin before the
+threshold is ignored and starts no hold-off, so the next echo is still converted. The ``early`` bench
+finds the threshold by bisection at every corner (row acceptance_threshold, -0.5 to +0.2 ns). In
+``signoff sim`` runs on the extracted ring it lay at -0.128 ns at tt and ss_hot, -0.172 ns at ss_cold
+and -0.084 ns at ff_cold, measured to 44 ps. A stop between the threshold and the start is captured and
+decodes below zero, so it is returned invalid with status bit 4, and it starts a hold-off.
 
 Timing
 ------
@@ -193,7 +198,8 @@ Codes convert to time with the LSB of the corner (see the lsb row under Specific
    * - Start to armed
      - a stop 0.2 ns after the start is accepted
    * - Stop-before-start window
-     - a stop 0.5 ns ahead of the start is ignored or returned invalid with status bit 4
+     - a stop ahead of the acceptance threshold (0.08 to 0.17 ns before the start) is ignored, and one
+       between it and the start is returned invalid with status bit 4
    * - Range timeout (halt)
      - second rising ``clk_ref`` edge after the start, 1 to 2 periods
    * - ``done`` after the start
