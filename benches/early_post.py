@@ -12,8 +12,10 @@ import bank_word  # noqa: E402
 from model_sim import ModelError, logic_defines  # noqa: E402
 
 QUARTERS = 4
-# A pre-start stop followed by a real one passes when the real one decodes within this of its time.
-PRESTART_LIMIT_LSB = 1.0
+# A pre-start stop followed by a real one passes when the real one decodes within this of its time:
+# the path offset that the path_offset row allows after N_OFFSET (1 LSB) and the code that the
+# truncation of a single stop can take. The offset itself is judged by path_offset.
+PRESTART_LIMIT_LSB = 2.0
 RECORD = re.compile(r"^early\s+(\w+)\s+(\w+)\s+(\S+)\s*$", re.M)
 SEARCH = re.compile(r"^search(\d+)$")
 CAPTURE_FIELDS = ("start", "stop", "latch")

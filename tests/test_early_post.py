@@ -109,11 +109,11 @@ def test_holdoff_without_a_latch_fails_prestart():
     assert judge(run_text(holdoff=1.8))["prestart_ok"] == 0
 
 
-@pytest.mark.parametrize("shift", [2, -2])
-def test_second_stop_off_its_time_fails_either_side(shift):
+@pytest.mark.parametrize("shift, ok", [(3, 0), (-3, 0), (1, 1), (-2, 1)])
+def test_second_stop_off_its_time_fails_either_side(shift, ok):
     figures = judge(run_text(prestart_code=code_after(3e-9) + shift))
     assert figures["prestart_error_lsb"] == pytest.approx(0.5 + shift, abs=1e-3)
-    assert figures["prestart_ok"] == 0
+    assert figures["prestart_ok"] == ok
 
 
 def test_threshold_takes_the_tightest_bracket_in_any_order():
