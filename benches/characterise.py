@@ -856,6 +856,9 @@ def inputs_key(header, netlist, corner, slopes):
     digest = hashlib.sha256()
     for path in [header, netlist, *[ROOT / name for name in INCLUDES + SOURCES]]:
         data = pathlib.Path(path).read_bytes()
+        # signoff names the bench in a comment line of the netlist, so comment lines are left out
+        if path in (header, netlist):
+            data = b"\n".join(line for line in data.splitlines() if not line.lstrip().startswith(b"*"))
         digest.update(f"{len(data)}:".encode() + data)
     digest.update(f"corner {corner} slopes {slopes}".encode())
     return digest.hexdigest()[:24]

@@ -416,7 +416,7 @@ def test_shared_characterisation_runs_again_for_other_cells_or_corner(tmp_path, 
     header, netlist = shared_inputs(tmp_path)
     characterise.characterise_shared(header, netlist, tmp_path / "a", "tt", shared=tmp_path / "shared")
     characterise.characterise_shared(header, netlist, tmp_path / "b", "ss_hot", shared=tmp_path / "shared")
-    netlist.write_text(".subckt tdc_ring en vdd vss\n* a changed cell\n.ends\n")
+    netlist.write_text(".subckt tdc_ring en vdd vss\nc1 en vss 1f\n.ends\n")
     characterise.characterise_shared(header, netlist, tmp_path / "c", "tt", shared=tmp_path / "shared")
     assert calls == [tmp_path / "a", tmp_path / "b", tmp_path / "c"]
 
@@ -481,3 +481,15 @@ def test_run_that_reports_an_error_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "echo 'Error: unknown subckt'\n")
     with pytest.raises(CharacterisationError, match="unknown subckt"):
         characterise.run_ngspice("* deck\n", tmp_path, "aperture")
+
+
+def test_shared_characterisation_ignores_comment_lines_of_the_netlist(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(characterise, "characterise", fake_run(calls))
+    header, netlist = shared_inputs(tmp_path)
+    other = tmp_path / "other.spice"
+    netlist.write_text("* The cells of bench convert\n.subckt tdc_ring en vdd vss\n.ends\n")
+    other.write_text("* The cells of bench model\n.subckt tdc_ring en vdd vss\n.ends\n")
+    characterise.characterise_shared(header, netlist, tmp_path / "a", "tt", shared=tmp_path / "shared")
+    characterise.characterise_shared(header, other, tmp_path / "b", "tt", shared=tmp_path / "shared")
+    assert calls == [tmp_path / "a"]
