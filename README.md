@@ -214,32 +214,32 @@ for CI, about 75 minutes on two cores (146 CPU minutes); the results are recorde
 
 ## Run table
 
-The figures below are from one `.ci/run` on a fresh clone of commit c420c6f with an empty HOME, on 8
+The figures below are from one `.ci/run` on a fresh clone of commit 9b2f69a with an empty HOME, on 8
 cores, where signoff/ring.toml and signoff/tdc.toml ran side by side with at most five simulations each
 at once (`SIGNOFF_JOBS`). The long runs' figures come from ngspice's rusage at the end of each log
-(elapsed time of a single-threaded run, so about its CPU time; memory as ngspice prints it in MB), the
-characterisation's from its own CPU count, and the checks' times are those that signoff prints.
+(elapsed time of a single-threaded run, so about its CPU time; memory as ngspice prints it in MB), and
+the checks' times are those that signoff prints. That run ended with SIGNOFF FAIL on two rows missing from
+signoff/pending (see Results), so `.ci/run` stopped before it printed its wall and CPU totals.
 
 | Run | Time | Time points | Peak memory |
 |---|---|---|---|
-| whole of .ci/run | 4139 s wall, 283.3 CPU minutes of all runs (printed by CI) | | |
-| its spec check of signoff/tdc.toml (every bench at its corners, 30 dnl samples) | 3232 s wall | | |
-| its faults check (three planted faults) | 885 s wall | | |
-| convert at tt, transistors, then characterisation | 1381 s, then 225 + 165 s | 12,016 | 3903 MB |
-| convert at ss_hot | 993 s, then 218 + 159 s | 9,263 | 3903 MB |
-| convert at ss_cold | 1020 s, then 256 + 179 s | 9,819 | 3903 MB |
-| convert at ff_cold | 1627 s, then 229 + 146 s | 15,032 | 3903 MB |
-| ripple at tt | 1251 s | 12406 | 3903 MB |
-| model at each corner, characterisation (core cases and aperture search) | 237 to 309 s and 167 to 190 s | | |
-| dnl, one sample at tt | 62 to 105 s | | |
-| lsb, merge, early and edges at four corners | 479, 814, 387 and 1138 s in all | | |
-| flow | 211 s wall on 4 threads | | |
+| whole of .ci/run, from the first to the last line of its log | about 55 minutes wall | | |
+| its spec check of signoff/tdc.toml (every bench at its corners, 30 dnl samples) | 3011 s wall | | |
+| its faults check (three planted faults) | 231 s wall | | |
+| every ngspice run added up | 266 CPU minutes | | |
+| convert at tt, ss_hot, ss_cold and ff_cold, transistors | 1045, 753, 851 and 1312 s | 11,329, 8,587, 9,379, 13,858 | 3951 MB |
+| characterisation at each corner, core cases beside the aperture search | 221 to 299 s and 142 to 187 s | | |
+| ripple at tt | 1005 s | 11,780 | 3951 MB |
+| halt at tt and ss_cold | 898 and 844 s | | |
+| ring_stop at tt, ss_hot, ss_cold and ff_cold | 267, 296, 279 and 482 s | | |
+| dnl, one sample at tt | 66 to 76 s | | |
+| lsb, merge, early and edges at four corners | 535, 612, 544 and 417 s in all | | |
 
-Against the plan's budgets, this CI took 69 minutes (at most 45 where it is measured) and 283 CPU
-minutes (at most 260), so both budgets are missed. The model adds nine characterisations of 6 to 8 CPU
-minutes each (four in convert, four in the model bench and one in the planted model fault), and every
-transistor run took longer than in the CI at b6ff0b4 (convert at tt 1381 s against 998 s) with more
-runs sharing the machine. Convert at ff_cold took 27 CPU minutes on transistors and 33 in all, against
-25, and a dnl sample 62 to 105 s against one minute. The longest runs were started first only as far as
-the order of the rows lets them.
-
+In that run the convert and model benches still characterised apart at each corner, because signoff
+names the bench in the first comment line of the netlist and the shared characterisation hashed it; it
+now leaves comment lines out. Against the plan's budgets, about 55 minutes is over the 45 where it is
+measured, and the added-up CPU time is near the 260 CPU minutes. The run is bound by memory: the four
+convert runs and ripple hold 3.95 GB each, so at most five simulations share the 24 GB machine
+(doc/failures.rst, Memory of the kit's device models), and the added halt and ring_stop benches take 51
+CPU minutes. The longest runs start first as far as the order of the rows lets them, and the halt rows
+come first among the design's own.
