@@ -226,6 +226,12 @@ the README's results table; the transistor figures are the same as in the run at
 blocks from their schematics and estimated wire loads, and with the logic co-simulated in the whole-macro
 benches. A range gives the least and greatest figure over the corners.
 
+The table below has not been redrawn since the tap lines were drawn into the ring's layout, the halt
+was reordered and the arming delay was added. The README's results table gives every row from the CI
+run at 9b2f69a with those changes, among them the rows halt_capture, ring_stop_margin,
+prestart_ignored, acceptance_threshold and ripple_hits, and the misses of dnl (0.670 LSB), halt_capture
+and model_agreement (one code at ss_hot).
+
 The dnl row is missed. Its worst sample gives 0.528 LSB, and 1 of the 30 samples is over 0.5 LSB. It
 stands in ``signoff/pending`` with its reason, and no release is cut while it does. The model rows come
 from the model characterised in each bench at its corner, and the model_offset row (own) gives the
