@@ -421,3 +421,23 @@ line, which switches the other way, and about 1.5 fF to a neighbouring tap's lin
 mismatch gave a DNL of 0.25 LSB against 0.14 before, with the rise-fall decision skew grown to about
 10.5 ps, and 10 mismatch samples at tt gave 0.33 to 0.66 LSB (``signoff sim signoff/tdc.toml dnl
 --samples 10``). The row stays missed and pending.
+
+Model agreement with the tap lines drawn
+----------------------------------------
+
+In the CI run at 9b2f69a the model returned the third stop at ss_hot one code short of the transistors
+(-108 ps against the 100 ps limit, one LSB at ss_hot), where the run at c420c6f agreed to the code. The
+model's tap 0 edge drifted from the transistors' by +57, +71, -5 and +16 ps over the burst at tt,
+ss_hot, ss_cold and ff_cold, against -23 to +24 ps before the lines were drawn and the plan's 2 ps. The
+cause of the larger drift has not been found. The characterisation and the convert bench simulate the
+same extracted ring, and the model ran with the characterisation's steady laps. The row is missed and
+pending.
+
+Pre-start case judged tighter than the path offset
+--------------------------------------------------
+
+In the same run the early bench's pre-start case failed at ff_cold although the stop ahead of the start
+was ignored and started no hold-off, because the stop 3 ns after the start decoded 1.57 LSB from its
+time against the 1 LSB that the case allowed. The path offset after N_OFFSET is allowed 1 LSB by its own
+row (+0.60 LSB at ff_cold), and one stop's truncation takes up to one more code, so the case now allows
+2 LSB. The run's logs judged again by the changed script give prestart_ok = 1 at every corner.
