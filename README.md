@@ -220,6 +220,9 @@ at once (`SIGNOFF_JOBS`). The long runs' figures come from ngspice's rusage at t
 (elapsed time of a single-threaded run, so about its CPU time; memory as ngspice prints it in MB), and
 the checks' times are those that signoff prints. That run ended with SIGNOFF FAIL on two rows missing from
 signoff/pending (see Results), so `.ci/run` stopped before it printed its wall and CPU totals.
+A second `.ci/run` on a fresh clone of 9d3e569, with those rows fixed, passed: SIGNOFF OPEN with only
+dnl, halt_capture and model_agreement open, 3132 s wall and 255.2 CPU minutes as printed by CI. The
+rows below are from the first run.
 
 | Run | Time | Time points | Peak memory |
 |---|---|---|---|
