@@ -304,8 +304,8 @@ def saved_nodes():
             + [f"xengine.xring.n{k}" for k in range(TAPS)] + names("t") + names("c")
             + [f"xbank0.clk{leaf}" for leaf in range(LEAVES)] + ["xbank0.clka", "xbank0.clkb"]
             + ["xengine.lapa", "xengine.lapb"] + names("qa", COUNTER_BITS) + names("qb", COUNTER_BITS)
-            + ["xengine.xsteer.ready", "xengine.xsteer.hf", "xengine.xsteer.stopc", "xengine.en", "busy_o", "s_o0",
-               "s0"])
+            + ["xengine.xsteer.ready", "xengine.xsteer.hf", "xengine.xsteer.earlyc", "xengine.en", "busy_o",
+               "s_o0", "s0"])
 
 
 def alter_lines(sources):
@@ -666,7 +666,7 @@ def measure_main(waves):
     params["armed"] = waves.first("xengine.xsteer.ready", 1, start) - start
     params["busy"] = waves.first("busy_o", 1, start) - start
     params["strobe"] = waves.first("s_o0", 1, stop) - stop
-    params["accept"] = waves.first("xengine.xsteer.stopc", 1, stop) - stop
+    params["accept"] = waves.first("xengine.xsteer.earlyc", 1, stop) - stop
     hold = waves.first("xengine.xsteer.hf", 1, stop)
     params["hold_set"] = hold - stop
     ticks = numpy.sort(numpy.concatenate([waves.crossings("xengine.lapa", 1), waves.crossings("xengine.lapb", 1)]))
@@ -774,7 +774,7 @@ def rows(params):
              "# steering",
              *[f"{name} {ns(params[name])}" for name in ("armed", "busy", "strobe", "hold_set", "rearm",
                                                           "ring_stop_clk", "halt", "halt_close", "clear")],
-             "# stop pin to the strobe latches' clock, where ready decides whether a stop is accepted",
+             "# stop pin to the acceptance latches' clock, where ready decides whether a stop is accepted",
              f"accept {ns(params['accept'])}"]
     return lines
 

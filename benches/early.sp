@@ -53,7 +53,9 @@ xdut start stop clk_ref cal_i en_i clear_i halt_i clk_o start_o busy_o s_o0 s_o1
 
 .control
 set num_threads=1
-option klu
+* direct Newton fails on the operating point of the whole core, so go straight to
+* gmin stepping
+option klu noopiter
 
 * Every vector that outlives a run is made here, before the first one, so that it
 * stays in the constant plot.
@@ -133,7 +135,7 @@ while quarter lt 4
   alterparam tstop = $&offset
   reset
   * reset brings back the default solver
-  option klu
+  option klu noopiter
   delete all
   let read_at = stop_pad + stop_to_latch + settle
   stop when time > $&read_at
@@ -157,7 +159,7 @@ alterparam tstop = $&offset
 let offset = start_at + 3n
 alterparam tsecond = $&offset
 reset
-option klu
+option klu noopiter
 delete all
 let stop_pad = start_pad + 3n
 let read_at = stop_pad + stop_to_latch + settle
@@ -200,7 +202,7 @@ while (level gt vhalf) * (widen lt 1)
   alterparam tstop = $&offset
   alterparam tsecond = 100n
   reset
-  option klu
+  option klu noopiter
   delete all
   let read_at = stop_pad + stop_to_latch + decide
   stop when time > $&read_at
@@ -217,7 +219,7 @@ while step lt 4
   alterparam tstop = $&offset
   alterparam tsecond = 100n
   reset
-  option klu
+  option klu noopiter
   delete all
   let read_at = stop_pad + stop_to_latch + decide
   stop when time > $&read_at

@@ -44,7 +44,9 @@ xdut start stop clk_ref cal_i en_i clear_i halt_i clk_o start_o busy_o s_o0 s_o1
 
 .control
 set num_threads=1
-option klu
+* direct Newton fails on the operating point of the whole core, so go straight to
+* gmin stepping
+option klu noopiter
 let vhalf = supply / 2
 
 * start held high across the arming at 3 ns
@@ -64,7 +66,7 @@ alterparam stop_fall = 15n
 alterparam stop_again = 20n
 reset
 * reset brings back the default solver
-option klu
+option klu noopiter
 tran 10p 25n 0 100p
 meas tran ts0 when v(s_o0)=$&vhalf rise=1
 let around_ok = (ts0 gt 20n) and (ts0 lt 25n)
@@ -78,7 +80,7 @@ alterparam stop_fall = 37n
 alterparam stop_again = 40n
 reset
 * reset brings back the default solver
-option klu
+option klu noopiter
 tran 10p 45n 0 100p
 meas tran ts0 when v(s_o0)=$&vhalf rise=1
 meas tran ts1 when v(s_o1)=$&vhalf rise=1

@@ -5,10 +5,11 @@ Stop stepped across the halt edge
 .include $ROOT/spice/tdc_core.spice
 .include $ROOT/benches/core_bank0.spice
 .csparam supply = {vdd}
-* The halt comes 7 ns after the start, about 1.5 laps at tt and one lap at ss_cold, so
-* that both lap copies have ticked.
+* The halt comes once both lap copies have ticked, about 46 codes after the ring
+* starts, with about 20 codes to spare: 6 ns after the start at 1.62 V (54 codes at
+* ss_cold), 5 ns at 1.8 V (67 codes at tt) and 4 ns at 1.98 V (74 codes at ff_cold).
 .param tstart=1n
-.param thalt=8n
+.param thalt={tstart + (vdd < 1.7 ? 6n : (vdd < 1.9 ? 5n : 4n))}
 .csparam thalt = {thalt}
 
 * supply through 1 ohm
@@ -40,7 +41,7 @@ xdut start stop clk_ref cal_i en_i clear_i halt_i clk_o start_o busy_o s_o0 s_o1
 + vdd 0 core_bank0
 
 .save v(s_o0) v(xdut.t0) v(xdut.xengine.en) v(xdut.xengine.xsteer.stopc)
-+ v(xdut.xengine.xsteer.xsl0.m) v(xdut.xengine.xsteer.xsl0.ck)
++ v(xdut.xengine.xsteer.xac0.m) v(xdut.xengine.xsteer.xac0.ck)
 + v(xdut.xbank0.clk0) v(xdut.xbank0.clk1) v(xdut.xbank0.clk2) v(xdut.xbank0.clk3) v(xdut.xbank0.clka) v(xdut.xbank0.clkb)
 + v(b0_0) v(b0_1) v(b0_2) v(b0_3) v(b0_4) v(b0_5) v(b0_6) v(b0_7) v(b0_8) v(b0_9) v(b0_10)
 + v(b0_11) v(b0_12) v(b0_13) v(b0_14) v(b0_15) v(b0_16) v(b0_17) v(b0_18) v(b0_19) v(b0_20)
@@ -52,7 +53,9 @@ xdut start stop clk_ref cal_i en_i clear_i halt_i clk_o start_o busy_o s_o0 s_o1
 
 .control
 set num_threads=1
-option klu
+* each run solves the operating point again; direct Newton fails on it, so go
+* straight to gmin stepping
+option klu noopiter
 let vhalf = supply / 2
 echo "supply $&supply"
 
@@ -90,14 +93,14 @@ let stop_code = 0
 let margin_ps = 0
 
 * estimate the last accepted stop from a stop at the halt edge
-* Strobe latch 0 keeps its set input while its clock rises ahead of the fall of the
-* master's output, so the estimate moves the stop by the clock's lateness on it.
+* Acceptance latch 0 keeps its set input while its clock rises ahead of the fall of
+* the master's output, so the estimate moves the stop by the clock's lateness on it.
 alter vstop pulse = [ 0 $&supply $&thalt 0.1n 0.1n 0.9n 1u ]
 delete all
-stop when v(xdut.xengine.xsteer.xsl0.ck) > $&vhalf
+stop when v(xdut.xengine.xsteer.xac0.ck) > $&vhalf
 tran 10p $&run_end 0 50p
-meas tran t_clock when v(xdut.xengine.xsteer.xsl0.ck)=$&vhalf rise=1
-meas tran t_master when v(xdut.xengine.xsteer.xsl0.m)=$&vhalf fall=1
+meas tran t_clock when v(xdut.xengine.xsteer.xac0.ck)=$&vhalf rise=1
+meas tran t_master when v(xdut.xengine.xsteer.xac0.m)=$&vhalf fall=1
 let test_pad = thalt - (t_clock - t_master)
 let lead_ps = (thalt - test_pad) * 1e12
 echo "estimate $&lead_ps"

@@ -48,7 +48,9 @@ xdut start stop clk_ref cal_i en_i clear_i halt_i clk_o start_o busy_o s_o0 s_o1
 
 .control
 set num_threads=1
-option klu
+* direct Newton fails on the operating point of the whole core, so go straight to
+* gmin stepping
+option klu noopiter
 let vhalf = supply / 2
 let placement = 0
 while placement lt 2
@@ -61,7 +63,7 @@ while placement lt 2
     alterparam tfirst = $&tnext
     reset
     * reset brings back the default solver
-    option klu
+    option klu noopiter
   end
   run
 

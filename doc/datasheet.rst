@@ -72,7 +72,7 @@ Pins
      - status bits of the last burst and calibration (see Status bits)
 
 The logic takes its constants as parameters of ``tdc_ctrl``. You must set T_REF_PS to your ``clk_ref``
-period and N_OFFSET to 11, because the RTL defaults to 0 for N_OFFSET.
+period and N_OFFSET to 13, because the RTL defaults to 0 for N_OFFSET.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,7 @@ period and N_OFFSET to 11, because the RTL defaults to 0 for N_OFFSET.
      - 1000000 (1 MHz), 100000 in the benches (10 MHz)
      - ``clk_ref`` period in ps, below 1048576
    * - N_OFFSET
-     - 11
+     - 13
      - designed path offset in codes, subtracted from DB and DC
    * - TICK_A, TICK_B
      - 45, 15
@@ -118,9 +118,14 @@ on a rising edge that follows a low seen while it was armed, so a stop pin that 
 hold-off ends gives no edge.
 
 The burst ends at the fourth accepted stop, whose strobe stops the ring. A fifth stop is ignored.
-Otherwise the burst ends at the range timeout, where the logic raises halt. Halt first closes the
-acceptance of the strobe latches and stops the ring about 1.2 ns later (1.62 ns after the halt pin at
-tt), after the bank of a stop accepted at the last instant has closed. The fourth strobe stops the ring
+Otherwise the burst ends at the range timeout, where the logic raises halt. Halt first closes acceptance
+and stops the ring only after the bank of a stop accepted at the last instant has closed, about 2.1 ns
+after the halt pin at tt (``halt`` bench). A stop is accepted or rejected by an acceptance latch, clocked
+five stages into the stop delay; the bank's strobe latch samples that decision at the end of the stop
+delay and raises the strobe. A stop that meets the halt so closely that its acceptance latch is still
+undecided seven stages later can reach its bank late: at ss_hot a stop 0.01 ps from that point gives a
+strobe 1.34 codes late (``accept_latch`` bench). Such a stop lies at the range timeout, past the range of
+the burst, so its hit decodes to DB >= DC and is returned invalid. The fourth strobe stops the ring
 through the same lag. The lap counters are cleared only while busy is low, so a stopped ring keeps a
 frozen count, and a bank that captures it decodes to at least the time of the halt, which is past the
 range and returned invalid. The banks that did capture keep their counts.
@@ -166,13 +171,14 @@ Status bits
 Stop before the start
 ~~~~~~~~~~~~~~~~~~~~~
 
-The strobe latches are armed three stop-delay stages after the start latch sets, so that a stop is
-accepted only from an acceptance threshold close to the start. A stop that reached its pin before the
-threshold is ignored and starts no hold-off, so the next echo is still converted. The ``early`` bench
-finds the threshold by bisection at every corner (row acceptance_threshold, -0.5 to +0.2 ns). In
-``signoff sim`` runs on the extracted ring it lay at -0.128 ns at tt and ss_hot, -0.172 ns at ss_cold
-and -0.084 ns at ff_cold, measured to 44 ps. A stop between the threshold and the start is captured and
-decodes below zero, so it is returned invalid with status bit 4, and it starts a hold-off.
+The acceptance latches are armed as the start latch sets and clocked five stages into the stop delay, so
+that a stop is accepted only from an acceptance threshold close to the start. A stop that reached its pin
+before the threshold is ignored and starts no hold-off, so the next echo is still converted. The
+``early`` bench finds the threshold by bisection at every corner (row acceptance_threshold, -0.5 to +0.2
+ns). In ``signoff sim`` runs on the extracted ring it lay at +0.003 ns at tt and ff_cold and +0.047 ns at
+ss_hot and ss_cold, measured to 44 ps. A stop between the start and the threshold is ignored; a stop
+that still gets through ahead of the start decodes below zero, is returned invalid with status bit 4, and
+starts a hold-off.
 
 Timing
 ------
@@ -198,8 +204,8 @@ Codes convert to time with the LSB of the corner (see the lsb row under Specific
    * - Start to armed
      - a stop 0.2 ns after the start is accepted
    * - Stop-before-start window
-     - a stop ahead of the acceptance threshold (0.08 to 0.17 ns before the start) is ignored, and one
-       between it and the start is returned invalid with status bit 4
+     - a stop ahead of the acceptance threshold (0.003 to 0.047 ns after the start) is ignored; a stop
+       captured ahead of the start is returned invalid with status bit 4
    * - Range timeout (halt)
      - second rising ``clk_ref`` edge after the start, 1 to 2 periods
    * - ``done`` after the start

@@ -178,7 +178,8 @@ cases that held.
      - major
      - The start must arm the steering before a stop can be accepted, so a stop 0.3 ns after the start is
        ignored and the next echo becomes hit 0.
-     - A stop delay of ten ring stages ahead of the strobe latches, counted in N_OFFSET.
+     - A stop delay of ten ring stages ahead of the strobe latches, counted in N_OFFSET (twelve since
+       R22's second fix, with the acceptance latches clocked at the fifth).
      - ``early`` bench, row ``early_stop``: a stop 0.2 ns after the start is accepted at every corner.
    * - R17
      - critical
@@ -252,13 +253,20 @@ eased.
        object.
      - Halt takes ready low at the strobe latches first. Halt, the fourth strobe and the calibration
        strobe clear the start latch only through a lag of nine stages, and the lap counters are held
-       clear while busy is low, never by the ring enable, so a stopped ring keeps a frozen count.
-     - ``halt`` bench, row ``halt_capture`` at tt and ss_cold: a stop stepped across the halt edge in 5 ps
-       steps, each capture against a free-running run. Before the fix every accepted capture read about
-       100 codes short. Now none reads short by more than one code, but the last accepted stop reads 2
-       codes late at tt and 3 at ss_cold, so the row is missed and pending (doc/failures.rst).
-       ``ring_stop`` bench, row ``ring_stop_margin`` at every corner: last leaf clock of the capturing bank
-       to the ring stop at bank 3's strobe, the calibration strobe and the halt.
+       clear while busy is low, never by the ring enable, so a stopped ring keeps a frozen count. In a
+       second fix, an acceptance latch per bank, clocked five stages into a stop delay of twelve, decides
+       against ready and carries the token and the hold-off flag, and the strobe latch samples it seven
+       stages later, so a stop that meets the halt gets its strobe at the usual time or not at all. The
+       lag has thirteen stages.
+     - ``halt`` bench, row ``halt_capture`` at every corner: a stop stepped across the halt edge in 5 ps
+       steps, each capture against a free-running run. Before the first fix every accepted capture read
+       about 100 codes short. After it none read short by more than one code, but the last accepted stop
+       read 2 codes late at tt and 3 at ss_cold. After the second fix every accepted capture equals its
+       free-running one to HALT_WORDS (doc/failures.rst, Late reads at the halt edge). Row
+       ``halt_stop_margin``: last leaf clock of bank 0 to the ring stop for the last stop accepted at the
+       halt. ``ring_stop`` bench, row ``ring_stop_margin`` at every corner: the same at bank 3's strobe and
+       the calibration strobe. ``accept_latch`` bench, row ``accept_lateness``: the strobe's lateness for a
+       stop 0.01 ps ahead of the last one accepted, missed at ss_hot (1.34 codes) and pending.
    * - R23
      - major
      - The ripple row judged only the valid hits, so a burst that lost a hit under ripple still passed.
@@ -270,7 +278,8 @@ eased.
        tens of ps later, so the path offset and N_OFFSET could be off by about 0.6 code. The stop delay's
        stages kept the ring inverter's old sizes and ran 18 % slow at ss_cold.
      - The stop-delay stages carry the ring inverter's sizes and a ring node's load, and the path offset
-       is taken from bank 0's decoded capture over four stops a quarter code apart. N_OFFSET is 11.
+       is taken from bank 0's decoded capture over four stops a quarter code apart. N_OFFSET is 13
+       since R22's second fix lengthened the stop delay by two stages (it was 11).
      - ``early`` bench at every corner, row ``path_offset``. Before the change the decoded offset read
        0.6 to 0.8 code more than the leaf-clock method.
    * - R25
@@ -295,7 +304,10 @@ eased.
        hold-off, so a real echo in the next 92 to 124 codes was merged into it and lost.
      - The strobe latches are armed through three stop-delay stages after the start latch, so the
        acceptance threshold lies between 0.5 ns before and 0.2 ns after the start. Only the first arming
-       is delayed.
+       is delayed. Since R22's second fix the acceptance latches decide, clocked five stages into the
+       stop delay, and arm as the start latch sets, which keeps the threshold in that window.
      - ``early`` bench at every corner: rows ``prestart_ignored`` (a stop 0.5 ns ahead of the start
        followed by one 3 ns after it), ``acceptance_threshold`` and ``early_stop``. Before the change the
-       stop 0.5 ns ahead was captured at tt, ss_hot and ss_cold.
+       stop 0.5 ns ahead was captured at tt, ss_hot and ss_cold. After R22's second fix the threshold is
+       +0.003 ns at tt and ff_cold and +0.047 ns at ss_hot and ss_cold (``signoff sim`` of ``early`` at
+       each corner, extracted ring).

@@ -400,17 +400,50 @@ from the last leaf clock of the capturing bank to the ring stop over the four co
 Late reads at the halt edge
 ---------------------------
 
-With the fix, no stop stepped across the halt edge reads short of its free-running capture by more than
-one code, but the last accepted stop reads late: +2 codes at tt and +3 at ss_cold with the halt 7 ns after
-the start, and +1 at ss_hot and ff_cold with the halt 11 ns after it (ff_cold from 28 of its runs before
-the 30-minute time-out). The strobe latch of that stop is clocked while the halt takes its data input
-low, and it resolves up to about 150 ps late at ss_hot, so its bank captures a later ring phase. Two runs
-of the same stop also differ by one code now and then where a unit sits on its decision (a 1 ps change
-of the strobe), so the ``halt_capture`` row allows one code either way and counts the rest as failures.
-The row is missed and pending. A fix must close acceptance ahead of the strobe latches, so that no latch
-decides on a falling data input. The bench takes 15 to 17 CPU minutes at tt and the ss corners and over
-30 at ff_cold, because each of its about 33 runs solves the operating point of the whole core_bank0
-again, so CI runs it at tt and ss_cold alone.
+With the fix above, no stop stepped across the halt edge read short of its free-running capture by more
+than one code, but the last accepted stop read late: +2 codes at tt and +3 at ss_cold with the halt 7 ns
+after the start, and +1 at ss_hot and ff_cold with the halt 11 ns after it (ff_cold from 28 of its runs
+before the 30-minute time-out). The strobe latch of that stop was clocked while the halt took its data
+input low, and it resolved late, so its bank captured a later ring phase. Two runs of the same stop also
+differ by one code now and then where a unit sits on its decision (a 1 ps change of the strobe), so the
+``halt_capture`` row allows one code either way and counts the rest as failures.
+
+Attempt 2. A scratch deck of ``tdc_steer`` alone at tt, with the halt fixed and the stop bisected to the
+last one whose strobe rises, gave the strobe latch's clock-to-strobe delay as 334 ps for a stop 50 ps
+ahead of that point, 381 ps at 5 ps, 449 ps at 1 ps, 544 ps at 0.1 ps and 642 ps at 0.01 ps: about 100 ps a
+decade, so a stop anywhere in the last 1.7 ps read more than a code late. Wider keepers and a wider NOR
+in the latch's master (two to four times) left 60 to 75 ps a decade, because the latch resolves through
+its slave and output stages as well. So the decision and the strobe are now split. An acceptance latch
+(``steer_accept``, the same flip-flop with a slave three times as wide) is clocked five stages into a stop
+delay of twelve stages and decides against ready, and the token and the hold-off flag follow it. The
+strobe latch samples it seven stages later, at the end of the stop delay, so its strobe comes at its
+usual time or not at all, unless the acceptance latch settles within the strobe latch's own aperture.
+At tt the acceptance latch's output reaches the strobe latch's master 222 ps ahead of that latch's clock.
+The arming delay is gone, since the acceptance latches are clocked seven stages earlier than the strobe
+latches were, and the start latch keeps the arming stage's load (``xrunload``) so that the start path is
+unchanged. The ``accept_latch`` bench (``tdc_steer`` alone, row ``accept_lateness``) now gives the
+strobe's lateness for a stop 0.01 ps ahead of the boundary as 0.49, 1.34, 0.96 and 0.09 codes at tt,
+ss_hot, ss_cold and ff_cold (``signoff sim`` at each corner, the steering from its schematic), so that row
+is missed at ss_hot, where the strobe latch resolves slowest, and pending; at 0.1 ps it is 0.33 codes or
+less everywhere. Wider keepers in the master of either latch (scratch decks at ss_hot) did not shorten
+it. The stop delay is two stages
+longer, so the path offset grew by two codes less the lighter load on the strobe latches (from 11.07 to
+11.60 codes to 12.28 to 12.84, ``early`` bench at every corner), and N_OFFSET is now 13. The acceptance
+threshold moved from -0.172 to -0.084 ns to between +0.003 and +0.047 ns, still inside -0.5 to +0.2 ns.
+The halt lag has four more stages (thirteen), since the strobe of the last accepted stop now comes seven
+stages after the acceptance latch's clock.
+
+HALT_RESULT
+
+A stop 2 ns behind another was accepted
+---------------------------------------
+
+In the first cut of the split above, the token and the hold-off flag still followed the strobe latches,
+seven stages after the acceptance latches. At ss_cold (``signoff sim signoff/tdc.toml merge --corner
+ss_cold``) the stop 2 ns behind an accepted stop was then clocked into the acceptance latches before
+ready fell, and bank 1 captured it in both placements of the merge bench (row ``merge`` missed). The
+token and the hold-off flag now follow the acceptance latches, as they followed the single latch before,
+and the merge bench merges the second stop at tt and ss_cold again (rearm 11.0 and 16.2 ns).
 
 DNL with the tap lines drawn
 ----------------------------

@@ -13,7 +13,7 @@ export SDC_FILE      = $(FLOW_DIR)/tdc_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # The product's reference period of 1000 ns, and the offset, ticks and settling of mk/logic.mk
-export VERILOG_TOP_PARAMS = T_REF_PS 1000000 N_OFFSET 11 TICK_A 45 TICK_B 15 SETTLE 24
+export VERILOG_TOP_PARAMS = T_REF_PS 1000000 N_OFFSET 13 TICK_A 45 TICK_B 15 SETTLE 24
 
 # Yosys's generic abc pass stays out, as the tool notes advise for adders. The adders here are written
 # out as gates, and with that pass the route held 1921 cells against 2032, and the longest clk_ref path

@@ -8,7 +8,7 @@ VVP      ?= vvp
 
 # The early bench decodes a path offset of 10.78 to 11.34 codes from bank 0 over the
 # four corners (extracted ring), so 11 leaves every corner within 0.34 LSB.
-TDC_N_OFFSET ?= 11
+TDC_N_OFFSET ?= 13
 TDC_TICK_A   ?= 45
 TDC_TICK_B   ?= 15
 TDC_SETTLE   ?= 24

@@ -31,7 +31,7 @@ size beside the device.
 | tdc_lapcnt | spice/tdc_lapcnt.spice | two 11-bit ripple counters clocked by lapa and lapb |
 | tdc_rx | spice/tdc_rx.spice | Schmitt trigger and output inverter |
 | tdc_gate | spice/tdc_gate.spice | edge-armed select of the pin or the calibration clock |
-| tdc_steer | spice/tdc_steer.spice | start latch, busy latch, stop delay of ten ring-like stages, arming delay of three such stages, strobe flip-flops that decide alone, token, hold-off of four half-lap ticks, ring-stop lag after halt, the fourth strobe or the calibration strobe |
+| tdc_steer | spice/tdc_steer.spice | start latch, busy latch, stop delay of twelve ring-like stages, acceptance flip-flops clocked at its fifth stage that decide alone and carry the token and the hold-off of four half-lap ticks, strobe flip-flops that sample them at its end, ring-stop lag after halt, the fourth strobe or the calibration strobe |
 | tdc_core | spice/tdc_core.spice | the analog top (tdc_engine plus four banks), estimated loads of the short local wires and 20 pF of MIM decoupling; the lap counters are cleared while busy is low |
 | tdc_ctrl | rtl/tdc_ctrl.sv | calibration sequence, halt, decode, range test, four 20-bit dividers |
 
@@ -57,7 +57,7 @@ delay less the unit's aperture lies before its clock, and decides at random with
 that edge. Each lap-counter bit shows the count of the ticks whose ripple to that bit has finished, so a
 copy read mid-ripple is as wrong as the transistors'. A stopped ring leaves its count frozen, as the
 counters are cleared only while busy is low. The start and stop paths, the arming and the acceptance
-instant of the strobe latches, the hold-off of four half-lap ticks, busy and clear each have their delay,
+instant of the acceptance latches, the hold-off of four half-lap ticks, busy and clear each have their delay,
 and halt has two: it closes acceptance first and stops the ring later.
 
 benches/characterise.py makes the parameter file at a corner from block simulations of the extracted
