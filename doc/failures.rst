@@ -433,7 +433,28 @@ threshold moved from -0.172 to -0.084 ns to between +0.003 and +0.047 ns, still 
 The halt lag has four more stages (thirteen), since the strobe of the last accepted stop now comes seven
 stages after the acceptance latch's clock.
 
-HALT_RESULT
+With the split, the ``halt`` bench (``signoff sim`` at each corner on the extracted ring, the halt 6 ns
+after the start) accepted 10, 11, 11 and 11 of its 21 steps at tt, ss_hot, ss_cold and ff_cold, and
+every accepted capture decoded to its free-running one within a code: the words were equal but for one
+at tt and three at ff_cold, one code apart where a unit sits on its decision. Row ``halt_capture`` is
+met at every corner, and CI now runs it at every corner. The last leaf clock of bank 0 came 576, 923,
+1043 and 416 ps before the ring stopped (row ``halt_stop_margin``, at least 150 ps, which the halt bench
+now gives in place of the ``ring_stop`` bench's halt case). Those runs took 916 to 1664 s each, with
+seven other simulations on the machine, against the 10 CPU minutes asked; the halt now comes 4 ns after
+the start at 1.98 V and 5 ns at 1.8 V, where the laps are shorter, to save ring time in every run.
+
+Operating point at half the supply with device bypass
+------------------------------------------------------
+
+With the acceptance latches in place, the characterisation's core deck at ss_hot (``signoff sim
+signoff/tdc.toml convert --corner ss_hot``) stopped with a sizing LSB of -229 ps: its operating point
+had every node near half the supply and the supply node at 0.92 V, drawing 0.7 A through the 1 ohm feed,
+so the ring was running from the first picosecond. Dynamic gmin stepping had failed and true gmin stepping
+settled on that solution, which is a real but unstable one. Operating points alone of the same decks
+(scratch copies) gave the same with ``option bypass=1`` at ff_cold for the convert deck (1.10 V), with or
+without ``noopiter``, and the right one (1.62 and 1.98 V) without bypass. The characterisation's core deck
+and the generated convert, ripple and timeout decks now run without device bypass, which costs about
+12 % of their time.
 
 A stop 2 ns behind another was accepted
 ---------------------------------------
