@@ -227,21 +227,16 @@ Specification
 Each row below is checked by ``signoff run signoff/tdc.toml``. The rows of the specification are locked
 in ``signoff/tdc.limits.toml``, and the design's own rows, marked own, are in ``signoff/tdc.toml``. The
 corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V,
--40 C). Every figure is from the CI run on a fresh clone of commit c420c6f (``.ci/run``), as given in
-the README's results table; the transistor figures are the same as in the run at b6ff0b4. Its source is the extracted ring (Magic, capacitance only) with the other
-blocks from their schematics and estimated wire loads, and with the logic co-simulated in the whole-macro
-benches. A range gives the least and greatest figure over the corners.
+-40 C). Every figure is from the CI run on a fresh clone of commit 69bc7d9 (``.ci/run``), as given in
+the README's results table. Its source is the extracted ring (Magic, capacitance only) with its tap lines
+drawn, the other blocks from their schematics, and the logic co-simulated in the whole-macro benches. A
+range gives the least and greatest figure over the corners.
 
-The table below has not been redrawn since the tap lines were drawn into the ring's layout, the halt
-was reordered and the arming delay was added. The README's results table gives every row from the CI
-run at 9b2f69a with those changes, among them the rows halt_capture, ring_stop_margin,
-prestart_ignored, acceptance_threshold and ripple_hits, and the misses of dnl (0.670 LSB), halt_capture
-and model_agreement (one code at ss_hot).
-
-The dnl row is missed. Its worst sample gives 0.528 LSB, and 1 of the 30 samples is over 0.5 LSB. It
-stands in ``signoff/pending`` with its reason, and no release is cut while it does. The model rows come
+The dnl row is missed. Its worst sample gives 0.670 LSB, and 2 of the 30 samples are over 0.5 LSB. The
+model_agreement row is missed by one code at ss_cold, and the design's own accept_lateness row at
+ss_hot. They stand in ``signoff/pending`` with their reasons, and no release is cut while they do. The model rows come
 from the model characterised in each bench at its corner, and the model_offset row (own) gives the
-model's mean decoded offset after N_OFFSET at tt, +0.31 LSB against -1 to +1.
+model's mean decoded offset after N_OFFSET at tt, -0.62 LSB against -1 to +1.
 
 .. list-table::
    :header-rows: 1
@@ -255,13 +250,13 @@ model's mean decoded offset after N_OFFSET at tt, +0.31 LSB against -1 to +1.
      - Bench
    * - lsb: mean stage delay of the loaded ring
      - at most 200 ps
-     - 54.4 ps (ff_cold) to 109.8 ps (ss_cold), 73.9 ps at tt
+     - 54.6 ps (ff_cold) to 110.1 ps (ss_cold), 74.2 ps at tt
      - all four
      - extracted ring
      - lsb
    * - lsb_typical: the same at typical (stretch, gates nothing)
      - at most 80 ps
-     - 73.9 ps
+     - 74.2 ps
      - tt
      - extracted ring
      - lsb
@@ -285,7 +280,7 @@ model's mean decoded offset after N_OFFSET at tt, +0.31 LSB against -1 to +1.
      - convert
    * - interval_error: error of each interval (10, 38, 66, 95 ns), 100 ns window
      - -600 to +600 ps
-     - -74 to +64 ps
+     - -162 to +133 ps
      - all four
      - extracted ring
      - convert
@@ -297,37 +292,37 @@ model's mean decoded offset after N_OFFSET at tt, +0.31 LSB against -1 to +1.
      - merge
    * - rearm: hold-off from an accepted stop until the next bank is armed
      - at most 24.8 ns
-     - 8.1 to 16.2 ns (worst of two placements)
+     - 7.7 to 16.2 ns (both placements)
      - all four
      - extracted ring
      - merge
    * - ripple: error of each interval with 30 mV peak-to-peak at 10 MHz on the supply
      - -1000 to +1000 ps
-     - -111 to +370 ps
+     - +22 to +336 ps
      - tt
      - extracted ring
      - ripple
    * - dnl: largest DNL of the fine code under mismatch, 30 samples
      - at most 0.5 LSB
-     - missed, worst 0.528 LSB, 1 of 30 samples over 0.5
+     - missed, worst 0.670 LSB, 2 of 30 samples over 0.5
      - tt
      - extracted ring
      - dnl
    * - power: supply power over the conversion of the four stops
      - at most 1500 uW
-     - 1473.7 uW
+     - 1355.3 uW
      - tt
      - extracted ring
      - convert
    * - inl: largest INL over 0 to 1000 ns, 1000 ns window
      - at most 2 LSB
-     - 0.250 LSB (tt) to 0.499 LSB (ss_cold)
+     - 0.253 LSB (ff_cold) to 0.748 LSB (ss_cold)
      - all four
      - model
      - model
    * - model_agreement: model result less transistor result, each of the four intervals
      - -100 to +100 ps
-     - -19 to +74 ps
+     - missed, -111 to +41 ps (one code at ss_cold)
      - all four
      - model and extracted ring
      - convert
@@ -345,13 +340,13 @@ model's mean decoded offset after N_OFFSET at tt, +0.31 LSB against -1 to +1.
      - logic
    * - setup_slack: worst setup slack of the routed logic
      - at least 0 ns
-     - 5.478 ns
+     - 6.476 ns
      - slow and fast Liberty, 5 % derate
      - routed logic
      - flow
    * - hold_slack: worst hold slack of the routed logic
      - at least 0 ns
-     - 0.147 ns
+     - 0.149 ns
      - slow and fast Liberty, 5 % derate
      - routed logic
      - flow
@@ -382,10 +377,66 @@ model's mean decoded offset after N_OFFSET at tt, +0.31 LSB against -1 to +1.
      - early
    * - path_offset (own): stop path less start path, after N_OFFSET
      - -1 to +1 LSB
-     - -0.91 to +0.04 LSB
+     - -0.72 to -0.16 LSB
      - all four
      - extracted ring
      - early
+   * - prestart_ignored (own): a stop 0.5 ns ahead of the start sets no strobe latch and starts no hold-off,
+       and a stop 3 ns after the start is converted within 2 LSB
+     - 1 (yes)
+     - 1
+     - all four
+     - extracted ring
+     - early
+   * - acceptance_threshold (own): stop less start at which a stop is just accepted, to 44 ps
+     - -0.5 to +0.2 ns
+     - +0.003 to +0.047 ns
+     - all four
+     - extracted ring
+     - early
+   * - ripple_hits (own): valid hits of the burst under supply ripple
+     - exactly 4
+     - 4
+     - tt
+     - extracted ring
+     - ripple
+   * - rearm_slow (own): the rearm row at the corner with the longest laps
+     - at most 24.8 ns
+     - 16.2 ns
+     - ss_cold
+     - extracted ring
+     - merge
+   * - halt_capture (own): a stop stepped in 5 ps across the halt edge is rejected, or decodes within one
+       code of its free-running capture or at or after the ring stop
+     - 1 (every step)
+     - 1
+     - all four
+     - extracted ring
+     - halt
+   * - halt_stop_margin (own): last leaf clock of bank 0 to the ring stop, last stop accepted at the halt
+     - at least 150 ps
+     - 425 ps (ff_cold) to 1043 ps (ss_cold)
+     - all four
+     - extracted ring
+     - halt
+   * - ring_stop_margin (own): the same at bank 3's strobe and at the calibration strobe
+     - at least 150 ps
+     - 1156 ps (ff_cold) to 2597 ps (ss_cold)
+     - all four
+     - extracted ring
+     - ring_stop
+   * - accept_lateness (own): strobe lateness of a stop 0.01 ps from the last one accepted at the halt
+     - at most 1 code
+     - missed, 0.09 (ff_cold) to 1.34 codes (ss_hot)
+     - all four
+     - steering schematic
+     - accept_latch
+   * - model_offset (own): the model's mean decoded offset after N_OFFSET over 0 to 1000 ns
+     - -1 to +1 LSB
+     - -0.62 LSB
+     - tt
+     - model
+     - model
 
 Ring layout
 -----------
@@ -518,13 +569,13 @@ cannot be read.
 .. figure:: lsb_power.png
 
    The LSB at each corner against its 200 ps limit and the 80 ps stretch at tt, and the supply power at
-   tt against its limit, from the CI run at c420c6f on the extracted ring with the other blocks from
+   tt against its limit, from the CI run at 69bc7d9 on the extracted ring with the other blocks from
    their schematics.
 
 .. figure:: interval_errors.png
 
    The four interval errors at each corner against the limit of 600 ps either way, from the same run
-   (the convert bench's logs, which keep the two equal errors at tt that ``values.csv`` holds once).
+   (the convert bench's logs, which keep the two equal errors at ss_hot that ``values.csv`` holds once).
 
 .. figure:: inl.png
 
@@ -535,4 +586,4 @@ cannot be read.
 .. figure:: dnl.png
 
    The worst DNL of each of the 30 mismatch samples at tt against 0.5 LSB, from the same run on the
-   extracted ring. Sample 17 is over the limit.
+   extracted ring. Samples 7 and 17 are over the limit.

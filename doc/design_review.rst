@@ -288,7 +288,9 @@ eased.
      - The longest runs start first as far as the rows' order allows, the convert and model benches share
        one characterisation a corner, which runs its two decks side by side, and the edges and merge
        benches end their runs once decided.
-     - CI's printed wall and CPU totals (README run table).
+     - CI's printed wall and CPU totals (README run table). Missed: 3132 s and 255.2 CPU minutes at
+       9d3e569, and 4340 s and 350.6 CPU minutes at 69bc7d9, after the halt bench went to every corner
+       and the convert decks lost device bypass.
    * - R26
      - major
      - DNL and power traded against each other with no margin, with the tap lines still estimated.

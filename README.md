@@ -64,13 +64,14 @@ benches/characterise.py makes the parameter file at a corner from block simulati
 ring with its real loads: tdc_engine with bank 0 on transistors and the other banks as their line
 loads, the 1 ohm feed and the core's decoupling, under the convert bench's options, plus a strobe-time
 search of every unit behind its tap buffer (doc/failures.rst has why the deck carries XSPICE bridges).
-It takes about 6 to 10 CPU minutes a corner, and the strobe-time search runs beside the core cases once
+It takes about 9 to 11 CPU minutes a corner, and the strobe-time search runs beside the core cases once
 the core run has printed the LSB that sizes it. The convert and model benches at one corner simulate the
 same header and cells, so the first of them to get there characterises and the other waits and takes its
 parameters (build/characterise/, keyed by a digest of every file that the characterisation reads). The steady stage delays are the mean of eight laps, because
 ngspice's lap moves by a few ps from lap to lap. model/params/ holds one file for each corner, made by
 `make characterise` and used by `make convert`; the benches never read them, since each bench
-characterises afresh at its own corner.
+characterises afresh at its own corner. The committed files are the model bench's own, copied from the
+`.ci/run` at 69bc7d9.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -80,7 +81,7 @@ characterises afresh at its own corner.
 
 ## Results
 
-The figures below come from `signoff run signoff/tdc.toml` in the `.ci/run` at 9b2f69a of the run
+The figures below come from `signoff run signoff/tdc.toml` in the `.ci/run` at 69bc7d9 of the run
 table below (report in build/signoff/tdc). Every bench simulates the drawn ring's extraction (Magic,
 capacitance only), which now holds the tap lines across the banks' places, and the schematics of the
 other blocks. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold
@@ -90,41 +91,43 @@ other blocks. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V
 |---|---|---|---|---|---|---|
 | LSB, mean stage delay (ps) | at most 200; 80 at tt (stretch) | 74.2 | 107.9 | 110.1 | 54.6 | lsb |
 | ring starts with one edge | 1 | 1 | 1 | 1 | 1 | lsb |
-| supply current: ring stages, tap buffers with lines, counters, steering, bank loads (uA) | | 124, 452, 55, 27, 0 | 78, 286, 36, 18, 0 | 72, 272, 32, 16, 0 | 185, 667, 82, 40, -1 | lsb |
+| supply current: ring stages, tap buffers with lines, counters, steering, bank loads (uA) | | 124, 453, 55, 27, 0 | 78, 286, 36, 18, 0 | 72, 272, 32, 16, 0 | 185, 667, 81, 40, -1 | lsb |
 | results returned for the four stops | 4 | 4 | 4 | 4 | 4 | convert |
-| interval error, 10, 38, 66 and 95 ns (ps) | within 600 | +30, -36, +48, +22 | -54, -54, +54, +27 | -55, -99, -33, +28 | +5, -1, -8, +25 | convert |
-| reference count DC (codes) | | 1346 | 925 | 905 | 1829 | convert |
-| supply power, start to fourth stop (uW) | at most 1500 at tt | 1345.0 | 791.5 | 735.1 | 2144.0 | convert |
-| interval error with 30 mV at 10 MHz on the supply (ps), valid hits | within 1000, 4 hits at tt | +104, +410, +270, +22, 4 hits | | | | ripple |
+| interval error, 10, 38, 66 and 95 ns (ps) | within 600 | -37, -7, +22, +93 | -162, -54, -54, +27 | -155, -58, +40, +133 | -44, -35, -26, +22 | convert |
+| reference count DC (codes) | | 1345 | 925 | 904 | 1828 | convert |
+| supply power, start to fourth stop (uW) | at most 1500 at tt | 1355.3 | 799.7 | 741.9 | 2157.1 | convert |
+| interval error with 30 mV at 10 MHz on the supply (ps), valid hits | within 1000, 4 hits at tt | +30, +336, +196, +22, 4 hits | | | | ripple |
 | close stop merged, first capture intact | 1 | 1 | 1 | 1 | 1 | merge |
-| rearm after an accepted stop (ns), worst of two placements | at most 24.8 | 11.5 | 15.6 | 16.0 | 8.0 | merge |
+| rearm after an accepted stop (ns), worst of two placements | at most 24.8 | 11.0 | 15.8 | 16.2 | 8.1 | merge |
 | stop 0.2 ns after the start accepted | 1 | 1 | 1 | 1 | 1 | early |
-| acceptance threshold, stop less start (ns) | -0.5 to +0.2 | -0.128 | -0.128 | -0.172 | -0.084 | early |
-| stop 0.5 ns ahead ignored, no hold-off, the next stop converted | 1 | 1 | 1 | 1 | 0, passes at 2 LSB since | early |
-| path offset from the decoded capture (codes), N_OFFSET = 11 | | 11.48 | 11.53 | 11.07 | 11.60 | early |
-| mean decoded offset after N_OFFSET (LSB) | within 1 | +0.48 | +0.53 | +0.07 | +0.60 | early |
+| acceptance threshold, stop less start (ns) | -0.5 to +0.2 | +0.003 | +0.047 | +0.047 | +0.003 | early |
+| stop 0.5 ns ahead ignored, no hold-off, the next stop converted | 1 | 1 | 1 | 1 | 1 | early |
+| path offset from the decoded capture (codes), N_OFFSET = 13 | | 12.48 | 12.28 | 12.32 | 12.84 | early |
+| mean decoded offset after N_OFFSET (LSB) | within 1 | -0.52 | -0.72 | -0.68 | -0.16 | early |
 | no false edge from a held start, a stop around the start or a wide stop | 1 | 1 | 1 | 1 | 1 | edges |
-| stop stepped across the halt edge: steps failing, latest late read (codes) | 0 failing | 1, +2, missed | | 1, +3, missed | | halt |
-| last leaf clock to ring stop, least of bank 3, calibration and halt (ps) | at least 150 | 560 | 722 | 910 | 397 | ring_stop |
-| DNL under mismatch, 30 samples (LSB) | at most 0.5 at tt | 0.187 to 0.670, 2 over, missed | | | | dnl |
-| model, INL over 0 to 1000 ns with a 1000 ns window (LSB) | at most 2 | 0.431 | 0.350 | 0.500 | 0.264 | model |
-| model, mean decoded offset after N_OFFSET (LSB) | within 1 at tt | +0.14 | +0.09 | -0.12 | +0.30 | model |
-| model result less transistor result, 10, 38, 66 and 95 ns (ps) | within 100 | -75, 0, -75, 0 | 0, 0, -108, 0, missed | -11, -42, -73, +5 | 0, 0, 0, 0 | convert |
-| model's tap 0 edge less the transistors', 94 ns into the burst (ps) | budget 2 | +56.9 | +71.4 | -4.7 | +16.0 | convert |
+| stop stepped across the halt edge: steps failing, largest code shift either way | 0 failing | 0, 0 | 0, 0 | 0, 0 | 0, -1 | halt |
+| last leaf clock of bank 0 to ring stop, last stop accepted at the halt (ps) | at least 150 | 574 | 923 | 1043 | 425 | halt |
+| last leaf clock to ring stop, lesser of bank 3 and calibration (ps) | at least 150 | 1600 | 2415 | 2597 | 1156 | ring_stop |
+| strobe lateness for a stop 0.01 ps from the last accepted at the halt (codes) | at most 1 | 0.49 | 1.34, missed | 0.96 | 0.09 | accept_latch |
+| DNL under mismatch, 30 samples (LSB) | at most 0.5 at tt | 0.295 to 0.670, 2 over, missed | | | | dnl |
+| model, INL over 0 to 1000 ns with a 1000 ns window (LSB) | at most 2 | 0.255 | 0.345 | 0.748 | 0.253 | model |
+| model, mean decoded offset after N_OFFSET (LSB) | within 1 at tt | -0.62 | -0.83 | -1.60 | -0.61 | model |
+| model result less transistor result, 10, 38, 66 and 95 ns (ps) | within 100 | -75, 0, -74, -74 | +10, +41, -37, -5 | 0, 0, -111, -111, missed | 0, 0, 0, -55 | convert |
+| model's tap 0 edge less the transistors', 94 ns into the burst (ps) | budget 2 | +63.1 | +58.0 | +119.9 | +39.9 | convert |
 | logic bench, failed checks of 114, and unknown output bits after reset | 0 and 0 | 0 and 0 | | | | logic |
-| routed logic, setup and hold slack (ns) and route violations | at least 0, 0 | 6.547, 0.145, 0 | | | | flow |
+| routed logic, setup and hold slack (ns) and route violations | at least 0, 0 | 6.476, 0.149, 0 | | | | flow |
 
 signoff/ring.toml, in the same `.ci/run`, passes Magic's DRC, the kit's KLayout deck and netgen's LVS
 on the drawn ring with its tap lines, and its row on the extracted ring alone gives an LSB within 70 to
-78 ps at tt. The power at tt, 1345.0 uW, is 5.6 % inside the 1425 uW that the plan's margin asks for;
-the tap buffers with their lines draw 69 % of the ring's current. In that run the rows model_agreement
-(one code at ss_hot) and prestart_ignored (the stop after the pre-start one decoded 1.57 LSB off at
-ff_cold, against the 1 LSB that the bench then allowed) failed without being listed in signoff/pending,
-so the verdict was SIGNOFF FAIL. The bench now allows 2 LSB, the path offset's 1 LSB and the code of a
-single stop's truncation, and model_agreement is listed. Three rows are not met and stand in
-signoff/pending with their reasons: dnl, halt_capture (a stop at the acceptance edge reads up to three
-codes late, never short) and model_agreement. The model rows come from the model characterised at each
-corner. The rows of the flow and the logic bench come from the RTL (flow: the routed netlist).
+78 ps at tt. The power at tt, 1355.3 uW, is 4.9 % inside the 1425 uW that the plan's margin asks for;
+the tap buffers with their lines draw 69 % of the ring's current. A stop stepped across the halt edge
+now reads its free-running capture, or one code off where a unit sits on its decision, at every corner,
+since the acceptance latches decide and the strobe latches sample them seven stop-delay stages later
+(doc/failures.rst, Late reads at the halt edge). Three rows are not met and stand in signoff/pending
+with their reasons: dnl, model_agreement (one code at ss_cold) and accept_lateness (a stop 0.01 ps from
+the last one accepted at the halt strobes 1.34 codes late at ss_hot). The model rows come from the
+model characterised at each corner. The rows of the flow and the logic bench come from the RTL (flow:
+the routed netlist).
 
 The datasheet, doc/datasheet.rst, is the guide for integrating the macro. It gives the pins, the
 operation and the timing, every row of the specification with the figures above, and the plots.
@@ -214,35 +217,45 @@ for CI, about 75 minutes on two cores (146 CPU minutes); the results are recorde
 
 ## Run table
 
-The figures below are from one `.ci/run` on a fresh clone of commit 9b2f69a with an empty HOME, on 8
+The figures below are from one `.ci/run` on a fresh clone of commit 69bc7d9 with an empty HOME, on 8
 cores, where signoff/ring.toml and signoff/tdc.toml ran side by side with at most five simulations each
 at once (`SIGNOFF_JOBS`). The long runs' figures come from ngspice's rusage at the end of each log
 (elapsed time of a single-threaded run, so about its CPU time; memory as ngspice prints it in MB), and
-the checks' times are those that signoff prints. That run ended with SIGNOFF FAIL on two rows missing from
-signoff/pending (see Results), so `.ci/run` stopped before it printed its wall and CPU totals.
-A second `.ci/run` on a fresh clone of 9d3e569, with those rows fixed, passed: SIGNOFF OPEN with only
-dnl, halt_capture and model_agreement open, 3132 s wall and 255.2 CPU minutes as printed by CI. The
-rows below are from the first run.
+the checks' times and the totals are those that signoff and `.ci/run` print. It passed: ring.toml gave
+SIGNOFF PASS, and tdc.toml SIGNOFF OPEN with only dnl, model_agreement and accept_lateness open, all
+three pending, and the three planted faults caught. One `signoff sim` of the halt bench ran beside it on
+the same machine for about its first 17 minutes, and one scratch ngspice run for about 10 minutes later
+on, so its times are somewhat longer than alone.
 
 | Run | Time | Time points | Peak memory |
 |---|---|---|---|
-| whole of .ci/run, from the first to the last line of its log | about 55 minutes wall | | |
-| its spec check of signoff/tdc.toml (every bench at its corners, 30 dnl samples) | 3011 s wall | | |
-| its faults check (three planted faults) | 231 s wall | | |
-| every ngspice run added up | 266 CPU minutes | | |
-| convert at tt, ss_hot, ss_cold and ff_cold, transistors | 1045, 753, 851 and 1312 s | 11,329, 8,587, 9,379, 13,858 | 3951 MB |
-| characterisation at each corner, core cases beside the aperture search | 221 to 299 s and 142 to 187 s | | |
-| ripple at tt | 1005 s | 11,780 | 3951 MB |
-| halt at tt and ss_cold | 898 and 844 s | | |
-| ring_stop at tt, ss_hot, ss_cold and ff_cold | 267, 296, 279 and 482 s | | |
-| dnl, one sample at tt | 66 to 76 s | | |
-| lsb, merge, early and edges at four corners | 535, 612, 544 and 417 s in all | | |
+| whole of .ci/run | 4340 s wall | | |
+| every run added up, as `.ci/run` prints it | 350.6 CPU minutes | | |
+| its spec check of signoff/tdc.toml (every bench at its corners, 30 dnl samples) | 3970 s wall | | |
+| its faults check (three planted faults) | 356 s wall | | |
+| convert at tt, ss_hot, ss_cold and ff_cold, transistors | 1575, 1150, 1372 and 2054 s | 11,451, 8,669, 9,495, 14,105 | 4053 MB |
+| characterisation at each corner, core cases beside the aperture search | 343 to 435 s and 171 to 223 s | | |
+| ripple at tt | 1605 s | 11,903 | 4053 MB |
+| halt at tt, ss_hot, ss_cold and ff_cold | 740, 983, 965 and 1173 s | 7,229, 8,683, 8,936, 7,544 | 3511 to 3771 MB |
+| ring_stop at tt, ss_hot, ss_cold and ff_cold | 100, 114, 114 and 152 s | 1,138 to 1,513 | 3389 MB |
+| accept_latch at tt, ss_hot, ss_cold and ff_cold | 70, 75, 72 and 106 s | 11,631 to 11,720 | 947 MB |
+| dnl, one sample at tt | 66 to 105 s | | |
+| lsb at the four corners | 129 to 154 s, 556 s in all | 2,937 to 3,345 | 2058 MB |
+| merge at the four corners | 136 to 326 s, 767 s in all | 1,032 to 1,283 | 2549 MB |
+| early at the four corners | 113 to 217 s, 587 s in all | 133 to 148 | 2549 MB |
+| edges at the four corners | 91 to 200 s, 484 s in all | 559 to 900 | 2502 to 2537 MB |
 
-In that run the convert and model benches still characterised apart at each corner, because signoff
-names the bench in the first comment line of the netlist and the shared characterisation hashed it; it
-now leaves comment lines out. Against the plan's budgets, about 55 minutes is over the 45 where it is
-measured, and the added-up CPU time is near the 260 CPU minutes. The run is bound by memory: the four
-convert runs and ripple hold 3.95 GB each, so at most five simulations share the 24 GB machine
-(doc/failures.rst, Memory of the kit's device models), and the added halt and ring_stop benches take 51
-CPU minutes. The longest runs start first as far as the order of the rows lets them, and the halt rows
-come first among the design's own.
+Against the plan's budgets, 72 minutes is far over the 45 where it is measured, and 350.6 CPU minutes
+over the 260. Against the run at 9d3e569 (3132 s, 255.2 CPU minutes), three things add up:
+- The halt bench now runs at every corner, 3861 s in all against 1893 s at two corners, and its
+  rows start only after every row of the locked file, about 44 minutes into the spec check.
+- The convert, ripple and timeout decks and the characterisation run without device bypass, since with
+  it the operating point settled at half the supply at ss_hot and ff_cold (doc/failures.rst). Convert
+  took 1150 to 2054 s a corner against 671 to 1231 s.
+- The machine is bound by memory: the four convert runs and ripple hold 4 GB each, so at most five
+  simulations share the 24 GB (doc/failures.rst, Memory of the kit's device models), and with every
+  core busy each run takes longer.
+
+The ring_stop bench no longer repeats the halt case and fell from 1384 s to 481 s in all. The longest
+runs start first as far as the order of the rows lets them, and the halt rows come first among the
+design's own.
