@@ -452,9 +452,15 @@ had every node near half the supply and the supply node at 0.92 V, drawing 0.7 A
 so the ring was running from the first picosecond. Dynamic gmin stepping had failed and true gmin stepping
 settled on that solution, which is a real but unstable one. Operating points alone of the same decks
 (scratch copies) gave the same with ``option bypass=1`` at ff_cold for the convert deck (1.10 V), with or
-without ``noopiter``, and the right one (1.62 and 1.98 V) without bypass. The characterisation's core deck
-and the generated convert, ripple and timeout decks now run without device bypass, which costs about
-12 % of their time.
+without ``noopiter``, and the right one (1.62 and 1.98 V) without bypass. The same scratch operating point
+of the convert deck with the steering of 2f98fae also gave 1.11 V at ff_cold, so the convert runs at
+ff_cold of the earlier CI runs started from it too and recovered in the reset phase before the first
+start; only the characterisation's calibration case, which times the ring from the first instant, failed
+on it. The characterisation's core deck and the generated convert, ripple and timeout decks now run
+without device bypass. In the CI run at 69bc7d9 convert took 1150 to 2054 s a corner against 671 to
+1231 s before, more than the 12 % that bypass saved on a machine with one run; how much of that is the
+bypass and how much the busier machine was not measured. An operating point found without bypass, with
+bypass only for the transient, may win the time back.
 
 A stop 2 ns behind another was accepted
 ---------------------------------------
