@@ -419,15 +419,14 @@ delay of twelve stages and decides against ready, and the token and the hold-off
 strobe latch samples it seven stages later, at the end of the stop delay, so its strobe comes at its
 usual time or not at all, unless the acceptance latch settles within the strobe latch's own aperture.
 At tt the acceptance latch's output reaches the strobe latch's master 222 ps ahead of that latch's clock.
-The arming delay is gone, since the acceptance latches are clocked seven stages earlier than the strobe
+The arming delay is gone, since the acceptance latches are clocked five stages earlier than the strobe
 latches were, and the start latch keeps the arming stage's load (``xrunload``) so that the start path is
 unchanged. The ``accept_latch`` bench (``tdc_steer`` alone, row ``accept_lateness``) now gives the
 strobe's lateness for a stop 0.01 ps ahead of the boundary as 0.49, 1.34, 0.96 and 0.09 codes at tt,
 ss_hot, ss_cold and ff_cold (``signoff sim`` at each corner, the steering from its schematic), so that row
 is missed at ss_hot, where the strobe latch resolves slowest, and pending; at 0.1 ps it is 0.33 codes or
 less everywhere. Wider keepers in the master of either latch (scratch decks at ss_hot) did not shorten
-it. The stop delay is two stages
-longer, so the path offset grew by two codes less the lighter load on the strobe latches (from 11.07 to
+it. The stop delay is two stages longer, so the path offset grew by two codes less the lighter load on the strobe latches (from 11.07 to
 11.60 codes to 12.28 to 12.84, ``early`` bench at every corner), and N_OFFSET is now 13. The acceptance
 threshold moved from -0.172 to -0.084 ns to between +0.003 and +0.047 ns, still inside -0.5 to +0.2 ns.
 The halt lag has four more stages (thirteen), since the strobe of the last accepted stop now comes seven
@@ -441,7 +440,9 @@ met at every corner, and CI now runs it at every corner. The last leaf clock of 
 1043 and 416 ps before the ring stopped (row ``halt_stop_margin``, at least 150 ps, which the halt bench
 now gives in place of the ``ring_stop`` bench's halt case). Those runs took 916 to 1664 s each, with
 seven other simulations on the machine, against the 10 CPU minutes asked; the halt now comes 4 ns after
-the start at 1.98 V and 5 ns at 1.8 V, where the laps are shorter, to save ring time in every run.
+the start at 1.98 V and 5 ns at 1.8 V, where the laps are shorter, to save ring time in every run. In
+the CI run at 69bc7d9 the row was met at every corner again, with margins of 574, 923, 1043 and 425 ps,
+and the bench took 740 to 1173 s a corner (README run table), still over the 10 minutes.
 
 Operating point at half the supply with device bypass
 ------------------------------------------------------
