@@ -141,7 +141,7 @@ corner, with a 5 % derate, early and late: ss at 1.60 V and 100 C (the flow's sl
 -40 C, where the longest paths are slower, and ff at 1.95 V and -40 C (the flow's fast corner).
 flow/tdc_ctrl.sdc times clk_ref at 100 ns, the faster use (10 MHz in the benches, 1 MHz in the
 product), and gives the reason for every exception beside it. The logic is synthesised with the
-product's T_REF_PS = 1000000 and with N_OFFSET = 11, TICK_A = 45, TICK_B = 15 and SETTLE = 24 (mk/logic.mk).
+product's T_REF_PS = 1000000 and with N_OFFSET = 13, TICK_A = 45, TICK_B = 15 and SETTLE = 24 (mk/logic.mk and flow/config.mk).
 One `signoff sim signoff/tdc.toml flow --corner tt` on 4 threads, made when N_OFFSET was 12, gave:
 
 | Figure | Limit | Value | Where |
