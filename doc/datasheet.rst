@@ -120,12 +120,13 @@ hold-off ends gives no edge.
 The burst ends at the fourth accepted stop, whose strobe stops the ring. A fifth stop is ignored.
 Otherwise the burst ends at the range timeout, where the logic raises halt. Halt first closes acceptance
 and stops the ring only after the bank of a stop accepted at the last instant has closed, about 2.1 ns
-after the halt pin at tt (``halt`` bench). A stop is accepted or rejected by an acceptance latch, clocked
+after the halt pin at tt (a ``signoff sim`` of the ``halt`` bench, extracted ring). A stop is accepted or rejected by an acceptance latch, clocked
 five stages into the stop delay; the bank's strobe latch samples that decision at the end of the stop
 delay and raises the strobe. A stop that meets the halt so closely that its acceptance latch is still
 undecided seven stages later can reach its bank late: at ss_hot a stop 0.01 ps from that point gives a
-strobe 1.34 codes late (``accept_latch`` bench). Such a stop lies at the range timeout, past the range of
-the burst, so its hit decodes to DB >= DC and is returned invalid. The fourth strobe stops the ring
+strobe 1.34 codes late (``accept_latch`` bench in the CI run at 69bc7d9, steering schematic). Such a stop
+lies at the range timeout, one to two ``clk_ref`` periods after the start; where that is past the range,
+its hit decodes to DB >= DC and is returned invalid. The fourth strobe stops the ring
 through the same lag. The lap counters are cleared only while busy is low, so a stopped ring keeps a
 frozen count, and a bank that captures it decodes to at least the time of the halt, which is past the
 range and returned invalid. The banks that did capture keep their counts.

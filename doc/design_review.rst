@@ -262,11 +262,13 @@ eased.
        steps, each capture against a free-running run. Before the first fix every accepted capture read
        about 100 codes short. After it none read short by more than one code, but the last accepted stop
        read 2 codes late at tt and 3 at ss_cold. After the second fix every accepted capture equals its
-       free-running one within a code at every corner (``signoff sim`` at each corner; doc/failures.rst,
-       Late reads at the halt edge). Row ``halt_stop_margin``: last leaf clock of bank 0 to the ring stop
-       for the last stop accepted at the halt. ``ring_stop`` bench, row ``ring_stop_margin`` at every
-       corner: the same at bank 3's strobe and the calibration strobe. ``accept_latch`` bench, row ``accept_lateness``: the strobe's lateness for a
-       stop 0.01 ps ahead of the last one accepted, missed at ss_hot (1.34 codes) and pending.
+       free-running one within a code at every corner (``signoff sim`` at each corner and the CI run at
+       69bc7d9, extracted ring; doc/failures.rst, Late reads at the halt edge). Row ``halt_stop_margin``:
+       last leaf clock of bank 0 to the ring stop for the last stop accepted at the halt. ``ring_stop``
+       bench, row ``ring_stop_margin`` at every corner: the same at bank 3's strobe and the calibration
+       strobe. ``accept_latch`` bench, row ``accept_lateness``: the strobe's lateness for a stop 0.01 ps
+       ahead of the last one accepted, missed at ss_hot (1.34 codes in the CI run at 69bc7d9, steering
+       schematic) and pending.
    * - R23
      - major
      - The ripple row judged only the valid hits, so a burst that lost a hit under ripple still passed.

@@ -366,7 +366,7 @@ module tdc_core_model #(
 
     // The acceptance latches clock the stop at the acceptance instant and decide
     // there whether the steering is armed and out of hold-off; the strobe
-    // latches sample them five stop-delay stages later.
+    // latches sample them seven stop-delay stages later.
     task automatic steer(input real at_ns, input bit calibrating);
         real shift, decide;
         int  bank;

@@ -239,7 +239,7 @@ on, so its times are somewhat longer than alone.
 | halt at tt, ss_hot, ss_cold and ff_cold | 740, 983, 965 and 1173 s | 7,229, 8,683, 8,936, 7,544 | 3511 to 3771 MB |
 | ring_stop at tt, ss_hot, ss_cold and ff_cold | 100, 114, 114 and 152 s | 1,138 to 1,513 | 3389 MB |
 | accept_latch at tt, ss_hot, ss_cold and ff_cold | 70, 75, 72 and 106 s | 11,631 to 11,720 | 947 MB |
-| dnl, one sample at tt | 66 to 105 s | | |
+| dnl, one sample at tt | 66 to 105 s | 1,688 to 1,729 | 1498 MB |
 | lsb at the four corners | 129 to 154 s, 556 s in all | 2,937 to 3,345 | 2058 MB |
 | merge at the four corners | 136 to 326 s, 767 s in all | 1,032 to 1,283 | 2549 MB |
 | early at the four corners | 113 to 217 s, 587 s in all | 133 to 148 | 2549 MB |
