@@ -430,7 +430,12 @@ it. The stop delay is two stages longer, so the path offset grew by two codes le
 11.60 codes to 12.28 to 12.84, ``early`` bench at every corner), and N_OFFSET is now 13. The acceptance
 threshold moved from -0.172 to -0.084 ns to between +0.003 and +0.047 ns, still inside -0.5 to +0.2 ns.
 The halt lag has four more stages (thirteen), since the strobe of the last accepted stop now comes seven
-stages after the acceptance latch's clock.
+stages after the acceptance latch's clock. Two cuts on the way failed in scratch decks of the steering
+alone. A lag of twelve stages is even, so the start latch stayed in reset and no stop was ever accepted;
+the lag must keep an odd count. Clocking the acceptance latches at the third stage of the old ten-stage
+delay, with two arming stages, moved the acceptance threshold to +0.31 ns at tt, since each stage that
+the acceptance latch gains is a stage later that a stop is first accepted; so the delay grew by two
+stages instead.
 
 With the split, the ``halt`` bench (``signoff sim`` at each corner on the extracted ring, the halt 6 ns
 after the start) accepted 10, 11, 11 and 11 of its 21 steps at tt, ss_hot, ss_cold and ff_cold, and
